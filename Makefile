@@ -1,0 +1,53 @@
+# viobiq build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias_ref bias_mirror core outputs
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := ac function wake thd power pd startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists sweeps sizing typ test pytest signoff iref-table clean
+
+all: netlists sizing typ
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $<
+	@test -s $@
+
+sweeps:
+	$(PYTHON) -m sizing sweep
+	$(PYTHON) -m sizing fit
+
+sizing: sweeps
+	$(PYTHON) -m sizing size
+
+# every bench once at the typical corner
+typ: netlists
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/viobiq.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+pytest: netlists sizing
+	$(PYTHON) -m pytest -q
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+# design values of the reference current for the benches' guard
+iref-table: netlists
+	$(PYTHON) -m meas.iref_table
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* viobiq power-down current, 2 us after EN falls
+.include $ROOT/spice/viobiq.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd VDD 0 {vdd}
+vlogic VLOGIC 0 {vdd}
+
+* enabled at first, EN falls at 300 ns
+ven ENI 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
+xdut VDD 0 EN IN BP LP viobiq
+
+* mixer at rest, left at the enabled level of IN
+iin 0 IN dc 0
+rsource IN VQ 20k
+vq VQ 0 0.4
+
+xloadbp NBP NBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+vsensebp NBP BP 0
+xloadlp NLP NLP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+vsenselp NLP LP 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* quiescent level of IN
+alter rsource = 1e12
+op
+let level = v(in)
+alter vq dc = $&level
+alter rsource = 20k
+
+save i(vdd) i(vq) v(en) @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+tran 1n 2.9u 0 5n
+let ivdd = -i(vdd)
+let isource = i(vq)
+let en = v(en)
+wrdata tran.txt ivdd isource en
+let iref_wave = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+meas tran iref find iref_wave at=290n
+echo "probe iref $&iref"
+echo "probe en_fall 300e-9"
+.endc
+.end

@@ -1,0 +1,43 @@
+* viobiq supply power, enabled and quiet, loads included
+.include $ROOT/spice/viobiq.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd VDD 0 {vdd}
+vlogic VLOGIC 0 {vdd}
+
+* op sees EN high for IN's level, the transient starts in power-down and wakes at 50 ns
+ven ENI 0 dc {vdd} pulse(0 {vdd} 50n 1n 1n 10u 20u)
+xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
+xdut VDD 0 EN IN BP LP viobiq
+
+* mixer at rest, returned to IN's own level
+iin 0 IN dc 0
+rsource IN VQ 20k
+vq VQ 0 0.4
+
+xloadbp NBP NBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+vsensebp NBP BP 0
+xloadlp NLP NLP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+vsenselp NLP LP 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* quiescent level of IN
+alter rsource = 1e12
+op
+let level = v(in)
+alter vq dc = $&level
+alter rsource = 20k
+
+save i(vdd) @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+tran 1n 1.5u 0 5n
+let ivdd = -i(vdd)
+let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+wrdata tran.txt ivdd iref
+.endc
+.end

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the specification, the
+plan and the locked limits, and worked each case by hand from the kit's model files; no circuit was
+simulated for the review. Rows 1 to 11 changed the wiring of the core, so rows 12 to 14 come from a
+second reading of the changed plan. Rows 15 and 16 come from a later reading of the bench
+definitions. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With M2 as a diode at B, V(B) sat within about 10 mV of threshold and the BP copy ran at
+       gm/Id of 20 to 35 /V. 7 mV of vB at f0 gave -27 dBc of HD2 at tt and -24 dBc at slow.
+     - blocks the design
+     - M2 is common gate, and the BP copy shares its gate and source, so the current at B divides
+       by geometry alone.
+     - ``thd`` at every corner
+   * - 2
+     - f0 at fast and -40 C came to 1.21 times tt. R falls to 0.852 x 0.9715 of tt, and the plan
+       had counted on a change of Cox that the models do not have.
+     - misses a row
+     - f0 is budgeted as 1/R. The reference resistor uses 0.35 um ``res_high_po`` strips, whose
+       shared poly CD moves R against the sheet resistance at the corners.
+     - ``ac`` at -40, 27 and 85 C (rows ``bp_f0_high``, ``bp_f0_low`` and their goals), the sizing
+       report at fast -40 C and slow 85 C
+   * - 3
+     - The THD rule was set at tt, but the constant-gm loop cuts the currents to 0.61 to 0.67 of tt
+       at slow and -40 C, which leaves -34 to -36 dBc.
+     - misses a row
+     - The rule holds at slow: I(M1) is at least 12 times the input peak there.
+     - ``thd`` at slow; the crossing runs (pending)
+   * - 4
+     - No budget covered f0 mismatch. With 2.1% of gm error from the reference offset, sigma(f0)
+       came to 2.3 to 2.9% and the lowest of 30 samples fell to 132 to 134 MHz.
+     - misses a row
+     - Target 150 MHz +/- 4% at tt and sigma(f0) at most 1.5%. The reference pair and its mirrors
+       are sized for 0.8 mV of offset sigma.
+     - ``ac`` over 30 mismatch samples (rows ``bp_f0_mismatch``, ``f0_sigma``)
+   * - 5
+     - A replica line one diode and one gate-source drop above VSS left its pfet in triode at slow,
+       and 13 mV of replica error cost 3 dB of BP gain.
+     - misses a row
+     - Every current is set by MB1, MB2 and the copy ratio k, and VG2 only moves V(B). VG2 and VC2
+       stay 0.2 V below VDD at slow.
+     - ``function`` at every corner; the crossing runs (pending)
+   * - 6
+     - The output cascodes needed 0.75 V at the pin, but a plain ``pfet_01v8`` diode load held the
+       pins at 0.2 to 0.6 V.
+     - misses a row
+     - The standard load is a ``pfet_01v8_lvt`` diode (W = 20 um, L = 0.5 um), and each output
+       cascode takes the line of its own side (VC1 or VC2).
+     - ``function`` and ``thd``, which carry the standard load
+   * - 7
+     - The outputs drew 175 to 190 uA against a 140 uA line, 713 to 738 uW in all.
+     - weakens margin
+     - The budget was rewritten from the new DC relations, 390 uA or about 700 uW at tt.
+     - ``power``
+   * - 8
+     - A model built from the gm of A and B put f0 14% high or 48% low, because gB is 1.2 to 1.4
+       times the path transconductance.
+     - misses a row
+     - The model takes gm1, gs2, gB, C1 and C2 from block benches and uses the full denominator.
+     - ``model`` (pending)
+   * - 9
+     - A dead reference gave a quiet supply and a flat BP output, which passed ``power`` and let
+       ``wake`` count every cycle as settled. A start-up branch that never turned off still passed.
+     - weakens benches
+     - Every bench prints its figures only while the reference current is within 20% of its design
+       value, and a transient bench only while its BP amplitude is within 3 dB of its own AC gain.
+       ``startup`` prints ``kick_pct``, held to 1% by the row ``startup_off``.
+     - ``startup``, ``wake``, ``power``; the planted fault ``startup_open``
+   * - 10
+     - With IN tied to VSS in power-down, the mixer's 20 kohm drew 21 uA through the parking
+       switch, and ``pd`` did not count it.
+     - weakens a bench
+     - IN is left at the mixer's level with EN low, and ``pd`` adds the source's current.
+     - ``pd`` at fast
+   * - 11
+     - The stability row started at 3 f0, where a biquad with Q = 0.7 is already at -6.5 dB.
+     - would fail a good design
+     - ``hf_peak_db`` starts at 5 f0, where Q = 0.7 gives -10.9 dB.
+     - ``ac`` (row ``hf_peaking``); ``test_high_frequency_peak_of_a_bandpass``
+   * - 12
+     - Node A sits at VGS(M1) and must hold M1, M1C, M2 and M2C in saturation. At fast and 85 C
+       the stack was 0.11 V short.
+     - blocks the design at 85 C
+     - The sizing code checks VGS(M1) against the four VDSsat plus 40 mV each at 85 C, which puts
+       M2 and the cascodes in moderate inversion. M2 and its copy become pfets if that fails.
+     - ``ac`` and ``function`` at fast and 85 C; the sizing report
+   * - 13
+     - The Cgs of M2 and its copy ties B to VG2. Driven from 10 kohm, VG2 made a third node and
+       raised Q from 1.0 to 1.36.
+     - misses a row
+     - VG2 is held under 5% of the pair's impedance at f0 by a gate-capacitor device in the core,
+       and the sizing code's transfer function carries VG2 and the cascode source nodes.
+     - ``ac`` at every corner and temperature; ``wake`` at slow
+   * - 14
+     - The common-gate pair bends vB on its own curve: -41.5 dBc from the pair and -48.3 dBc from
+       M1 at tt, -37.1 dBc in all at slow.
+     - weakens margin
+     - THD is budgeted on both conversions, with 150 uA in the pair.
+     - ``thd`` at slow; the sizing report's HD2 lines
+   * - 15
+     - ``wake`` took the end of its own run as steady state. A gate line with a 1.75 us tail leaves
+       BP 1 dB low at 1.5 us, and a run ending there reported 900 ns.
+     - weakens a bench
+     - The steady amplitude comes from a copy of the circuit enabled throughout, with the same drive
+       at the same corner, and the run goes on for 2 us after EN rises. The copy must itself be
+       flat within 0.1 dB over its last 20 cycles.
+     - ``wake``; ``test_envelope_of_a_slow_tail``, ``test_settled_run_must_be_flat``
+   * - 16
+     - ``pd`` added signed currents, so supply current leaving through IN into the mixer cancelled
+       out. 1.26 uA from VDD, of which 0.36 uA left through IN, read as 0.90 uA.
+     - weakens a bench
+     - ``i_ua`` is the magnitude of the mean VDD current plus the magnitude of the mean source
+       current.
+     - ``pd``; ``test_powerdown_current_adds_magnitudes``

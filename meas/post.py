@@ -1,0 +1,185 @@
+"""Testbench figures from the files that a deck leaves in its run folder."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError, ac, guard, tone, wake
+from meas.waves import read_table, time_mean
+
+INPUT_FUNCTION_A = 1e-6
+INPUT_WAKE_A = 2e-6
+INPUT_THD_A = 5e-6
+
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.process = environ["SIGNOFF_PROCESS"]
+            self.res = environ["SIGNOFF_RES"]
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"corner not given in the environment: {error}") from None
+
+
+def _reference(probes, corner, name="iref"):
+    if name not in probes:
+        raise MeasureError(f"the deck printed no probe {name}")
+    guard.check_iref(abs(probes[name]) * 1e6, corner.process, corner.res, corner.temp)
+
+
+def _drive(probes):
+    if "fdrive" not in probes:
+        raise MeasureError("the deck printed no probe fdrive")
+    return probes["fdrive"]
+
+
+def _ac(folder):
+    table = read_table(folder / "ac.txt", ["frequency", "bp", "lp"])
+    return table["frequency"], table["bp"], table["lp"]
+
+
+def bench_ac(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    frequency, bp, _ = _ac(folder)
+    centre, _ = ac.peak(frequency, bp)
+    return {
+        "f0_mhz": centre / 1e6,
+        "q": ac.quality(frequency, bp),
+        "hf_peak_db": ac.hf_peak_db(frequency, bp),
+    }
+
+
+def gain_error(bp_db, lp_db):
+    """The larger gain error of the two outputs."""
+    return max(abs(bp_db), abs(lp_db))
+
+
+def bench_function(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    frequency, bp, _ = _ac(folder)
+    centre = _drive(probes)
+    wave = read_table(folder / "tran.txt", ["time", "ibp", "ilp"])
+    slow = centre / 8
+    periods = int(probes.get("slow_periods", 0))
+    if periods < 1:
+        raise MeasureError("the deck printed no probe slow_periods")
+    start = wave["time"][-1] - periods / slow
+    bp_db = 20 * np.log10(tone.amplitude(wave["time"], wave["ibp"], centre, start, 8 * periods)
+                          / INPUT_FUNCTION_A)
+    lp_db = 20 * np.log10(tone.amplitude(wave["time"], wave["ilp"], slow, start, periods)
+                          / INPUT_FUNCTION_A)
+    guard.check_amplitude(bp_db, ac.gain_db(frequency, bp, centre))
+    return {"gain_err_db": gain_error(bp_db, lp_db)}
+
+
+def bench_thd(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    frequency, bp, _ = _ac(folder)
+    centre = _drive(probes)
+    wave = read_table(folder / "tran.txt", ["time", "ibp"])
+    periods = int(probes.get("periods", 0))
+    if periods < 1:
+        raise MeasureError("the deck printed no probe periods")
+    start = wave["time"][-1] - periods / centre
+    level = 20 * np.log10(tone.amplitude(wave["time"], wave["ibp"], centre, start, periods)
+                          / INPUT_THD_A)
+    guard.check_amplitude(level, ac.gain_db(frequency, bp, centre))
+    return {"thd_dbc": tone.thd_dbc(wave["time"], wave["ibp"], centre, start, periods)}
+
+
+def bench_wake(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    _reference(probes, corner, "iref_settled")
+    frequency, bp, _ = _ac(folder)
+    centre = _drive(probes)
+    wave = read_table(folder / "tran.txt", ["time", "ibp", "ibp_settled", "en"])
+    steady = wake.steady_amplitude(wave["time"], wave["ibp_settled"], centre)
+    guard.check_amplitude(20 * np.log10(steady / INPUT_WAKE_A), ac.gain_db(frequency, bp, centre))
+
+    enable = wake.rising_edge(wave["time"], wave["en"], corner.vdd / 2)
+    ends, amplitudes = tone.cycle_amplitudes(wave["time"], wave["ibp"], centre, enable,
+                                             wave["time"][-1])
+    final_db = 20 * np.log10(amplitudes[-1] / INPUT_WAKE_A)
+    guard.check_amplitude(final_db, ac.gain_db(frequency, bp, centre))
+    delay, settled = wake.wake_time(ends, amplitudes, steady, enable)
+    if not settled:
+        print(f"note: BP is still outside 1 dB of the settled amplitude at the end of the run")
+    return {"t_wake_ns": delay * 1e9}
+
+
+def bench_power(folder, corner):
+    wave = read_table(folder / "tran.txt", ["time", "ivdd", "iref"])
+    stop = wave["time"][-1]
+    guard.check_iref(abs(wave["iref"][-1]) * 1e6, corner.process, corner.res, corner.temp)
+    current = time_mean(wave["time"], wave["ivdd"], stop - 200e-9, stop)
+    return {"p_uw": abs(current) * corner.vdd * 1e6}
+
+
+def powerdown_current(vdd_current, source_current):
+    """Supply and mixer-source currents added as magnitudes, so neither hides the other."""
+    return abs(vdd_current) + abs(source_current)
+
+
+def bench_pd(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    wave = read_table(folder / "tran.txt", ["time", "ivdd", "isource", "en"])
+    falling = probes.get("en_fall")
+    if falling is None:
+        raise MeasureError("the deck printed no probe en_fall")
+    start = falling + 2e-6
+    supply = time_mean(wave["time"], wave["ivdd"], start, start + 500e-9)
+    source = time_mean(wave["time"], wave["isource"], start, start + 500e-9)
+    print(f"note: supply {supply * 1e6:.4g} uA, mixer source {source * 1e6:.4g} uA")
+    return {"i_ua": powerdown_current(supply, source) * 1e6}
+
+
+def bench_startup(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    for name in ("iref", "istart"):
+        if name not in probes:
+            raise MeasureError(f"the deck printed no probe {name}")
+    iref = abs(probes["iref"])
+    kick = 100 * abs(probes["istart"]) / iref if iref > 0 else float("inf")
+    return {"iref_ua": iref * 1e6, "kick_pct": kick}
+
+
+BENCHES = {
+    "ac": bench_ac,
+    "function": bench_function,
+    "thd": bench_thd,
+    "wake": bench_wake,
+    "power": bench_power,
+    "pd": bench_pd,
+    "startup": bench_startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meas.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](Path(args.dir), Corner(os.environ))
+    except MeasureError as error:
+        print(f"error: {args.bench}: {error}")
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {args.bench}: {name} is not finite")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import SizingError
+from .kit import CORNERS, model_header
+
+W_REF = 10.0
+VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.8, 0.025
+VDS_VALUES = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
+RES_LENGTH = 20.0
+RES_CURRENT = 10e-6
+MAX_JOBS = 4
+
+COLUMNS = ("l", "w", "vsb", "vgs", "vds", "ids", "gm", "gds", "gmbs",
+           "cgg", "cgs", "cgd", "cdb", "csb", "vdsat", "vth")
+RES_COLUMNS = ("l", "w", "i", "v", "r")
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
+         "capbd", "capbs", "vdsat", "vth")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: int
+    fit_lengths: tuple
+    held_lengths: tuple = ()
+    vsb_values: tuple = (0.0,)
+
+    @property
+    def lengths(self):
+        return tuple(sorted(self.fit_lengths + self.held_lengths))
+
+
+# 0.3, 0.6, 1.2 and 2.5 um stay out of the fit and serve as held-out points
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", 1,
+                        (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
+                        (0.3, 0.6, 1.2, 2.5), (0.0, 0.2, 0.4, 0.6, 0.8)),
+    "pfet_01v8": Device("pfet_01v8", -1,
+                        (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
+                        (0.3, 0.6, 1.2, 2.5)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.7, 1.0)),
+}
+
+
+def junction(w):
+    """Drain and source areas of a single-finger device, as the kit's symbols give them."""
+    area = w * 0.29
+    perimeter = 2 * (w + 0.29)
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
+def instance_path(index, device):
+    return f"@m.x{index}.msky130_fd_pr__{device.name}"
+
+
+def make_deck(device, corner, raw_name):
+    sign = device.polarity
+    lines = [f"* {device.name} sweep at {corner.name}", model_header(corner).rstrip(),
+             "vd d 0 0", "vg g 0 0", "vb b 0 0"]
+    for i, length in enumerate(device.lengths):
+        lines.append(f"x{i} d g 0 b sky130_fd_pr__{device.name} l={length:g} w={W_REF:g} nf=1 "
+                     + junction(W_REF))
+    lines += [f"ir 0 rtop dc {RES_CURRENT:g}",
+              f"xr rtop 0 0 sky130_fd_pr__res_high_po_0p35 l={RES_LENGTH:g}"]
+
+    saves = ["v(d)", "v(b)", "v(rtop)"]
+    for i in range(len(device.lengths)):
+        saves += [f"{instance_path(i, device)}[{q}]" for q in SAVED]
+    lines += [".control", "set num_threads=1", "set filetype=binary", "set appendwrite"]
+    for k in range(0, len(saves), 12):
+        lines.append("save " + " ".join(saves[k:k + 12]))
+
+    # one DC sweep of VGS per (VSB, VDS) pair, appended to one raw file
+    for vsb in device.vsb_values:
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for vds in VDS_VALUES:
+            lines.append(f"alter vd dc = {sign * vds:g}")
+            lines.append(f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}")
+            lines.append(f"write {raw_name}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """Plots of an ngspice binary raw file, each a dict of name -> array."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: raw file missing")
+    data = path.read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        marker = data.find(b"Binary:\n", position)
+        if marker < 0:
+            raise SizingError(f"{path}: no binary section after byte {position}")
+        header = data[position:marker].decode("ascii", "replace").splitlines()
+        fields = {}
+        names = []
+        in_variables = False
+        for line in header:
+            if in_variables:
+                parts = line.split()
+                if len(parts) >= 2 and parts[0].isdigit():
+                    names.append(parts[1])
+                    continue
+                in_variables = False
+            if line.startswith("Variables:"):
+                in_variables = True
+            elif ":" in line:
+                key, value = line.split(":", 1)
+                fields[key.strip()] = value.strip()
+        if "complex" in fields.get("Flags", ""):
+            raise SizingError(f"{path}: complex data where a DC sweep was expected")
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        if len(names) != count:
+            raise SizingError(f"{path}: header lists {len(names)} of {count} variables")
+        start = marker + len(b"Binary:\n")
+        size = 8 * count * points
+        if start + size > len(data):
+            raise SizingError(f"{path}: truncated binary section")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start)
+        values = values.reshape(points, count)
+        plots.append({clean_name(n): values[:, j].copy() for j, n in enumerate(names)})
+        position = start + size
+    return plots
+
+
+def clean_name(name):
+    if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def raw_to_tables(device, plots):
+    sign = device.polarity
+    rows = []
+    resistance = []
+    for plot in plots:
+        vgs = sign * plot["v(v-sweep)"]
+        vds = sign * plot["v(d)"] + 0.0
+        vsb = -sign * plot["v(b)"] + 0.0
+        resistance.append(plot["v(rtop)"])
+        for i, length in enumerate(device.lengths):
+            base = instance_path(i, device)
+            raw = {q: plot[f"{base}[{q}]"] for q in SAVED}
+            block = np.column_stack([
+                np.full_like(vgs, length), np.full_like(vgs, W_REF), vsb, vgs, vds,
+                np.abs(raw["id"]), raw["gm"], raw["gds"], raw["gmbs"],
+                raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
+                raw["cgso"] - raw["cgs"], raw["cgdo"] - raw["cgd"],
+                raw["capbd"], raw["capbs"], np.abs(raw["vdsat"]), np.abs(raw["vth"]),
+            ])
+            rows.append(block)
+    table = np.vstack(rows)
+    voltage = float(np.median(np.concatenate(resistance)))
+    res_row = np.array([[RES_LENGTH, 0.35, RES_CURRENT, voltage, voltage / RES_CURRENT]])
+    return table, res_row
+
+
+def sweep_csv(folder, device_name, corner_name):
+    return Path(folder) / f"{device_name}_{corner_name}.csv"
+
+
+def res_csv(folder, corner_name):
+    return Path(folder) / f"res_high_po_0p35_{corner_name}.csv"
+
+
+def write_csv(path, columns, table):
+    np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6e")
+
+
+def run_one(folder, device, corner):
+    stem = f"{device.name}_{corner.name}"
+    deck = folder / f"{stem}.sp"
+    raw = folder / f"{stem}.raw"
+    log = folder / f"{stem}.log"
+    raw.unlink(missing_ok=True)
+    deck.write_text(make_deck(device, corner, raw.name))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice failed on {deck} (see {log})")
+    plots = read_raw(raw)
+    expected = len(device.vsb_values) * len(VDS_VALUES)
+    if len(plots) != expected:
+        raise SizingError(f"{raw}: {len(plots)} sweeps, expected {expected}")
+    table, res_row = raw_to_tables(device, plots)
+    write_csv(sweep_csv(folder, device.name, corner.name), COLUMNS, table)
+    if device.polarity > 0:
+        write_csv(res_csv(folder, corner.name), RES_COLUMNS, res_row)
+    raw.unlink()
+    return stem
+
+
+def run_sweeps(folder, corners=None, devices=None, jobs=MAX_JOBS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corners = corners or list(CORNERS)
+    devices = devices or list(DEVICES)
+    tasks = [(DEVICES[d], CORNERS[c]) for c in corners for d in devices]
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=min(jobs, MAX_JOBS)) as pool:
+        futures = [pool.submit(run_one, folder, d, c) for d, c in tasks]
+        done = [f.result() for f in futures]
+    return done, time.monotonic() - start

@@ -1,0 +1,25 @@
+* viobiq top level
+
+* Wire loads are estimates for the nets between the leaves, at about 0.1 fF per um of
+* met1/met2 with fringe, for the lengths that a floor plan of the four blocks gives.
+
+.subckt viobiq VDD VSS EN IN BP LP
+xref VDD VSS EN ENB VBN VBP bias_ref
+xmir VDD VSS EN ENB VBN VBP VPB VG2 VC1 VC2 bias_mirror
+xcore VDD VSS ENB IN NA VPB VG2 VC1 VC2 core
+xout VSS IN NA VG2 VC1 VC2 BP LP outputs
+
+* enable, 150 um across the block
+cwenb ENB VSS 15f
+* reference lines, 60 um
+cwvbn VBN VSS 6f
+cwvbp VBP VSS 6f
+* gate lines to the core, 80 um
+cwvpb VPB VSS 8f
+cwvg2 VG2 VSS 8f
+cwvc1 VC1 VSS 8f
+cwvc2 VC2 VSS 8f
+* core to outputs, 40 um each, on the filter nodes
+cwin IN VSS 4f
+cwna NA VSS 4f
+.ends viobiq
