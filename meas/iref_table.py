@@ -8,34 +8,21 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sizing.kit import Corner, model_header
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias_ref", "bias_mirror", "core", "outputs"]
 PROCESSES = {"tt": "typ", "ss": "high", "ff": "low"}
-RES_FILES = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+RESCAP = {"typ": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 TEMPS = [-40, 27, 85]
-
-
-def header(process, res, temp, vdd):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    parameters, rescap = RES_FILES[res]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {kit}/continuous/{name}.spice" for name in (
-        f"parameters_fet_{process}", f"parameters_res_{parameters}", f"parameters_cap_{parameters}",
-        "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
-        "models_capacitors")]
-    lines += [f".include {kit}/corners/{process}.spice",
-              f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def deck(process, res, temp, vdd):
     cells = "\n".join(f".include {ROOT}/build/netlist/{leaf}.spice" for leaf in LEAVES)
     stdcells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return f"""* reference current at {process} {res} {temp} C
-{header(process, res, temp, vdd)}
+{model_header(Corner(process, process, RESCAP[res], vdd, temp))}
 .include {stdcells}
 {cells}
 .include {ROOT}/spice/viobiq.spice
@@ -61,6 +48,8 @@ echo "probe iref $&iref"
 def simulate(point):
     process, res, temp, vdd = point
     with tempfile.TemporaryDirectory() as folder:
+        # the same ngspice settings as the sign-off runs
+        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         path = Path(folder) / "iref.sp"
         path.write_text(deck(process, res, temp, vdd))
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
@@ -78,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    points = [(process, res, temp, 1.8) for process in PROCESSES for res in RES_FILES for temp in TEMPS]
+    points = [(process, res, temp, 1.8) for process in PROCESSES for res in RESCAP for temp in TEMPS]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(simulate, points))
 

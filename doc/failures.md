@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Figures come from
+schematic simulations in ngspice unless an entry says otherwise.
+
+## Core, outputs and bias mirror
+
+| Failure | Cause | Fix |
+|---|---|---|
+| f0 of 124.6 MHz at tt in the first cut | C2 built from 14 CB units, sized from the plan's first point, was too large | CB cut to its present count and CA retuned |
+| THD of -35.1 dBc at slow | The common-gate pair at gm/Id 20 sat on its near-exponential curve and bent vB | The pair moved to gm/Id 12 (L = 0.5 um) and C2 scaled down, giving -38.4 dBc |
+| M2C in triode at fast and 85 C | The I x R level shifts of the gate lines grow with temperature while V(A) stays near 0.84 V | The three line resistors were searched over every corner, and M1 moved to L = 0.15 um, whose higher threshold lifts V(A) by 0.12 V |
+| M2 and the BP copy in triode at ss with low R and 85 C | VC2 at 1.41 V starved its pfet source at 1.62 V | M2C and the BP cascode widened to gm/Id 21, which lowered VC2 by 70 mV |
+| LP gain of +0.5 to +0.8 dB | DIBL in an L = 0.15 um LP cascode, whose VDS is 0.7 V against 0.1 V in M1C | M1C and the LP cascode at L = 0.25 um (+0.1 to +0.4 dB) |
+| f0 moved 7% with stray capacitance on the cascode lines | VC1 and VC2 were undecoupled at about 40 and 120 kohm | 1 pF of gate capacitance on each line, after which 1 pF more moves f0 by 0.4% |
+| f0 at fast and -40 C rose to +17.2% of tt | The VPB mirror's nfet was lengthened for matching and no longer copied the reference's current density, so its error moved with temperature | The nfet kept at the reference's geometry (W = 4 um, L = 2 um); only the pfets are long |
+
+## Sizing code
+
+Figures in this section come from the sizing code's fitted model, not from a circuit simulation.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| C2 fell 13% at slow and -40 C and moved with V(B) | CB was a pfet with its gate on B, whose 1.2 V of VSG was close to threshold | CB is an nfet with its channel on B and its gate on VDD |
+| VC2 only 0.11 to 0.2 V below VDD at slow | The spare stack voltage was shared evenly between the four devices | M2C takes the largest share, which leaves 0.28 V |
+| 19 mV of stack margin at fast and 85 C | Cascodes at gm/Id 18 | Cascodes at gm/Id 20 or more |
+| f0 spread of +22% at fast and -40 C | M1 at L = 0.15 um in that sizing | Handled together with the schematic's choices |
+| VG2 impedance at 5.2% of the pair's at fast and -40 C | CG sized to exactly 5% at tt | CG sized to 4.5% at tt |
+| f0 1.5% high | The capacitor units' width was computed before their finger count, which halved their junction capacitance | nf and W are solved together |
+| Q of 0.3 | The stack was unpacked in the wrong order, so the BP copy got M1C's geometry | Each device is named explicitly |
+
+## Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Wake-up read late, with an envelope several uA high in the first 300 ns | After EN rises the BP output's DC level settles from 300 to 120 uA, and a plain one-period projection reads its slope as signal | Each period is fitted with an offset and a slope beside the tone (`meas/tone.py`), with a test on a settling offset |
