@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac function wake thd power pd startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sweeps sizing typ test pytest signoff iref-table clean
+.PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table clean
 
 all: netlists sizing typ
 
@@ -28,6 +28,10 @@ sweeps:
 sizing: sweeps
 	$(PYTHON) -m sizing size
 
+# core, outputs and bias_mirror are typed out from the sizing output; commit them after this
+schematics: sizing
+	$(PYTHON) xschem/generate.py --sizes build/sizing/core_sizes.json
+
 # every bench once at the typical corner
 typ: netlists
 	@for bench in $(BENCHES); do \
@@ -44,6 +48,10 @@ signoff: netlists
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# doc/response.png from the last signoff run of signoff/viobiq.toml
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # design values of the reference current for the benches' guard
 iref-table: netlists

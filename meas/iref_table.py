@@ -8,14 +8,13 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sizing.kit import Corner, model_header
+from sizing.kit import SPICEINIT, Corner, model_header
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias_ref", "bias_mirror", "core", "outputs"]
 PROCESSES = {"tt": "typ", "ss": "high", "ff": "low"}
 RESCAP = {"typ": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 TEMPS = [-40, 27, 85]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def deck(process, res, temp, vdd):
@@ -48,7 +47,6 @@ echo "probe iref $&iref"
 def simulate(point):
     process, res, temp, vdd = point
     with tempfile.TemporaryDirectory() as folder:
-        # the same ngspice settings as the sign-off runs
         (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         path = Path(folder) / "iref.sp"
         path.write_text(deck(process, res, temp, vdd))

@@ -9,10 +9,9 @@ from .data import read_sweep
 from .sweep import DEVICES, VGS_STEP
 
 LOG_QUANTITIES = ("ids", "gm", "gds", "gmbs")
-LINEAR_QUANTITIES = ("cgg", "cgs", "cgd", "cdb", "csb")
-PLAIN_QUANTITIES = ("vdsat", "vth")
+LINEAR_QUANTITIES = ("cgg", "cgs", "cgd", "cdb", "csb", "cbc")
 WIDTH_SCALED = LOG_QUANTITIES + LINEAR_QUANTITIES
-QUANTITIES = LOG_QUANTITIES + LINEAR_QUANTITIES + PLAIN_QUANTITIES
+QUANTITIES = LOG_QUANTITIES + LINEAR_QUANTITIES
 
 # every other VGS step is fitted, the steps in between are held out
 FIT_VGS_STEP = 2 * VGS_STEP
@@ -29,8 +28,9 @@ def is_fit_vgs(vgs):
 class DeviceFit:
     """Piecewise cubic fits of one device at one corner, per um of width.
 
-    Each (L, VSB) plane of the sweep gets a smoothing bicubic spline in VGS and VDS. Across L
-    the planes are joined by a cubic spline in log L, and across VSB by a cubic spline in VSB.
+    Each (W, L, VSB) plane of the sweep gets a smoothing bicubic spline in VGS and VDS. Across L
+    the planes are joined by a cubic spline in log L, across VSB by a cubic spline in VSB, and
+    across finger width by straight lines in 1/W.
     """
 
     def __init__(self, table, device_name):
@@ -40,22 +40,32 @@ class DeviceFit:
         if len(self.lengths) < len(self.device.fit_lengths):
             raise SizingError(f"{device_name}: sweep lacks some of the fitted lengths")
         self.vsb_planes = np.unique(np.round(table["vsb"], 6))
-        self.width = float(table["w"][0])
+        self.widths = np.unique(np.round(table["w"], 6))
         self.splines = {}
         self.bounds = {}
-        fit_rows = is_fit_vgs(table["vgs"])
-        for vsb in self.vsb_planes:
-            for length in self.lengths:
-                rows = fit_rows & np.isclose(table["vsb"], vsb) & np.isclose(table["l"], length)
-                for quantity in QUANTITIES:
-                    self.splines[(vsb, length, quantity)] = self._fit_plane(table, rows, quantity)
+        fit_rows = np.flatnonzero(is_fit_vgs(table["vgs"]))
+        planes = {}
+        keys = zip(np.round(table["w"][fit_rows], 6), np.round(table["vsb"][fit_rows], 6),
+                   np.round(table["l"][fit_rows], 6))
+        for row, key in zip(fit_rows, keys):
+            planes.setdefault(key, []).append(row)
+        for width in self.widths:
+            for vsb in self.vsb_planes:
+                for length in self.lengths:
+                    rows = np.array(planes.get((width, vsb, round(float(length), 6)), []), int)
+                    if len(rows) == 0:
+                        raise SizingError(f"{device_name}: sweep lacks W = {width:g} um, "
+                                          f"L = {length:g} um, VSB = {vsb:g} V")
+                    for quantity in QUANTITIES:
+                        self.splines[(width, vsb, length, quantity)] = self._fit_plane(
+                            table, rows, quantity, width)
 
-    def _fit_plane(self, table, rows, quantity):
+    def _fit_plane(self, table, rows, quantity, width):
         vgs = table["vgs"][rows]
         vds = table["vds"][rows]
         values = table[quantity][rows]
         if quantity in WIDTH_SCALED:
-            values = values / self.width
+            values = values / width
         if quantity in LOG_QUANTITIES:
             keep = (vgs >= VGS_MIN_LOG - 1e-9) & (vds >= VDS_MIN_LOG - 1e-9)
             vgs, vds, values = vgs[keep], vds[keep], np.log10(np.maximum(values[keep], 1e-30))
@@ -78,8 +88,22 @@ class DeviceFit:
         if not self.vsb_planes[0] - 1e-9 <= vsb <= self.vsb_planes[-1] + 1e-9:
             raise SizingError(f"{self.device.name}: VSB = {vsb} V outside the fitted range")
 
-    def per_um(self, quantity, length, vgs, vds, vsb=0.0):
-        """Fitted quantity per um of width (or in volts), vectorised over VGS and VDS."""
+    def width_weights(self, width):
+        """Swept widths and their weights for a finger of the given width (widest if None)."""
+        if width is None or width >= self.widths[-1]:
+            return [(self.widths[-1], 1.0)]
+        if width <= self.widths[0]:
+            return [(self.widths[0], 1.0)]
+        upper = int(np.searchsorted(self.widths, width))
+        narrow, wide = self.widths[upper - 1], self.widths[upper]
+        share = (1 / narrow - 1 / width) / (1 / narrow - 1 / wide)
+        return [(narrow, 1.0 - share), (wide, share)]
+
+    def per_um(self, quantity, length, vgs, vds, vsb=0.0, width=None):
+        """Fitted quantity per um of width (or in volts), vectorised over VGS and VDS.
+
+        width is the finger width, which selects the swept widths to interpolate between.
+        """
         self._check_range(length, vsb)
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
         vds = np.atleast_1d(np.asarray(vds, dtype=float))
@@ -88,47 +112,58 @@ class DeviceFit:
         x = np.clip(vgs, low_vgs, high_vgs)
         y = np.clip(vds, low_vds, high_vds)
 
-        # planes across L, then across VSB
-        by_vsb = []
-        for plane in self.vsb_planes:
-            stack = np.array([self.splines[(plane, l, quantity)].ev(x, y) for l in self.lengths])
-            by_vsb.append(self._across(np.log(self.lengths), stack, np.log(length)))
-        value = self._across(self.vsb_planes, np.array(by_vsb), vsb)
+        # planes across L, then across VSB, then across W; a swept L or VSB needs only its own
+        lengths = self._nodes_needed(self.lengths, length)
+        planes = self._nodes_needed(self.vsb_planes, vsb)
+        value = 0.0
+        for swept, weight in self.width_weights(width):
+            by_vsb = []
+            for plane in planes:
+                stack = np.array([self.splines[(swept, plane, l, quantity)].ev(x, y)
+                                  for l in lengths])
+                by_vsb.append(self._across(np.log(lengths), stack, np.log(length)))
+            value = value + weight * self._across(planes, np.array(by_vsb), vsb)
         if quantity in LOG_QUANTITIES:
             value = 10.0 ** value
         return value.reshape(vgs.shape)
 
     @staticmethod
+    def _nodes_needed(nodes, at):
+        nearest = int(np.argmin(np.abs(nodes - at)))
+        return nodes[nearest:nearest + 1] if abs(nodes[nearest] - at) < 1e-9 else nodes
+
+    @staticmethod
     def _across(nodes, stack, at):
         if len(nodes) == 1:
             return stack[0]
-        hit = np.isclose(nodes, at, rtol=0, atol=1e-9)
-        if np.any(hit):
-            return stack[np.argmax(hit)]
+        nearest = int(np.argmin(np.abs(nodes - at)))
+        if abs(nodes[nearest] - at) < 1e-9:
+            return stack[nearest]
         return CubicSpline(nodes, stack, axis=0)(at)
 
-    def value(self, quantity, w, length, vgs, vds, vsb=0.0):
+    def value(self, quantity, w, length, vgs, vds, vsb=0.0, finger=None):
         scale = w if quantity in WIDTH_SCALED else 1.0
-        result = scale * self.per_um(quantity, length, vgs, vds, vsb)
+        result = scale * self.per_um(quantity, length, vgs, vds, vsb, finger)
         return float(result[0]) if result.size == 1 else result
 
-    def vgs_for_current(self, current_per_um, length, vds, vsb=0.0, low=0.3, high=1.8):
+    def vgs_for_current(self, current_per_um, length, vds, vsb=0.0, low=0.3, high=1.8,
+                        width=None):
         """VGS at which the device carries the given current per um of width."""
         target = np.log10(current_per_um)
 
         def error(vgs):
-            return np.log10(self.per_um("ids", length, vgs, vds, vsb)[0]) - target
+            return np.log10(self.per_um("ids", length, vgs, vds, vsb, width)[0]) - target
 
         if error(low) > 0 or error(high) < 0:
             raise SizingError(f"{self.device.name}: {current_per_um * 1e6:.3g} uA/um at "
                               f"L = {length} um is outside VGS {low} to {high} V")
         return brentq(error, low, high, xtol=1e-6)
 
-    def vgs_for_gm_id(self, gm_id, length, vds, vsb=0.0, low=0.3, high=1.6):
+    def vgs_for_gm_id(self, gm_id, length, vds, vsb=0.0, low=0.3, high=1.6, width=None):
         """VGS at which gm/Id has the given value (gm/Id falls as VGS rises)."""
         def error(vgs):
-            return (self.per_um("gm", length, vgs, vds, vsb)[0]
-                    / self.per_um("ids", length, vgs, vds, vsb)[0] - gm_id)
+            return (self.per_um("gm", length, vgs, vds, vsb, width)[0]
+                    / self.per_um("ids", length, vgs, vds, vsb, width)[0] - gm_id)
 
         if error(low) < 0 or error(high) > 0:
             raise SizingError(f"{self.device.name}: gm/Id = {gm_id} /V not reached at "
@@ -162,14 +197,15 @@ def held_out_errors(table, fit, quantities=("gm", "cgs", "gds", "cgd", "ids")):
     results = {}
     groups = {}
     for index in np.flatnonzero(rows):
-        key = (round(float(table["l"][index]), 6), round(float(table["vsb"][index]), 6))
+        key = (round(float(table["l"][index]), 6), round(float(table["vsb"][index]), 6),
+               round(float(table["w"][index]), 6))
         groups.setdefault(key, []).append(index)
     for quantity in quantities:
         errors = []
-        for (length, vsb), indices in groups.items():
+        for (length, vsb, width), indices in groups.items():
             indices = np.array(indices)
             predicted = fit.per_um(quantity, length, table["vgs"][indices],
-                                   table["vds"][indices], vsb)
+                                   table["vds"][indices], vsb, width)
             measured = table[quantity][indices] / table["w"][indices]
             errors.append(np.abs(predicted / measured - 1))
         errors = np.concatenate(errors)

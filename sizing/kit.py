@@ -24,6 +24,9 @@ CORNERS = {
     "slow_hot": Corner("slow_hot", "ss", "res_high__cap_high", 1.62, 85.0),
 }
 
+# the ngspice settings of the sign-off runs, so that sweeps see the same model evaluation
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 PARAMETER_SETS = {
     "res_typical": "parameters_res_nom", "res_low": "parameters_res_low",
     "res_high": "parameters_res_high", "cap_typical": "parameters_cap_nom",

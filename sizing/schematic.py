@@ -105,7 +105,10 @@ def compare_sizes(document, xschem_folder):
             model = properties.get("model", Path(instances[instance_name].symbol).stem)
             if model != entry["model"]:
                 problems.append(f"{cell}: {instance_name} model {model}, sizing {entry['model']}")
-            for key, wanted in (("W", entry["w"]), ("L", entry["l"]), ("nf", entry["nf"])):
+            for key, field in (("W", "w"), ("L", "l"), ("nf", "nf")):
+                if field not in entry:
+                    continue
+                wanted = entry[field]
                 have = _number(properties.get(key))
                 if have is None or abs(have - wanted) > 1e-6:
                     problems.append(f"{cell}: {instance_name} {key}={properties.get(key)}, "

@@ -20,7 +20,10 @@ HOT_CORNERS = ("tt_hot", "fast_hot", "slow_hot")
 SLOW_CORNERS = ("slow_cold", "slow_hot")
 STACK = ("M1", "M1C", "M2", "M2C")
 FINGER_WIDTH = 10.0
-MIN_FINGER_WIDTH = 7.0
+RESISTOR = "res_high_po_0p35"
+SIGNAL_LINES = ("VG2", "VC1", "VC2")
+LINE_NAMES = {"VG2": "G2", "VC1": "C1", "VC2": "C2"}
+LINE_GATES = {"VG2": ("M2", "MBP"), "VC1": ("M1C", "MLPC"), "VC2": ("M2C", "MBPC")}
 
 
 @dataclass
@@ -34,6 +37,10 @@ class Size:
     @property
     def total_w(self):
         return self.w * self.units
+
+    @property
+    def finger(self):
+        return self.w / self.nf
 
     def junction_scale(self):
         """Drain area against a single finger of the same width, as the kit's symbols draw it."""
@@ -114,29 +121,34 @@ class Core:
 
     # DC operating point
 
-    def currents(self, scale):
-        bias = self.design["bias"]
-        i_mb1 = bias["i_mb1"] * scale
-        i_mb2 = bias["i_mb2"] * scale
+    def currents(self, i_mb1, i_mb2):
         i_m1 = (1 + self.k) * i_mb1 + i_mb2
         return {"M1": i_m1, "M1C": i_m1, "M2": i_mb1, "M2C": i_mb1, "MB1": i_mb1, "MB2": i_mb2,
                 "MBP": self.k * i_mb1, "MBPC": self.k * i_mb1,
                 "MLP": self.m * i_m1, "MLPC": self.m * i_m1}
 
+    def nominal_currents(self, scale):
+        bias = self.design["bias"]
+        return self.currents(bias["i_mb1"] * scale, bias["i_mb2"] * scale)
+
     def device_op(self, size, corner, current, vds, vsb, vgs=None):
         fit = self.fit(size.model, corner)
         if vgs is None:
-            vgs = fit.vgs_for_current(current / size.total_w, size.l, vds, vsb)
+            vgs = fit.vgs_for_current(current / size.total_w, size.l, vds, vsb, width=size.finger)
         op = DeviceOp(current, vgs, vds, vsb)
-        for quantity in ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "ids"):
-            op.values[quantity] = fit.value(quantity, size.total_w, size.l, vgs, vds, vsb)
+        for quantity in ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "ids", "cbc"):
+            op.values[quantity] = fit.value(quantity, size.total_w, size.l, vgs, vds, vsb,
+                                            size.finger)
         for quantity in ("cdb", "csb"):
             op.values[quantity] *= size.junction_scale()
+
+        # in saturation the depletion charge under the channel follows the source
+        op.values["csb"] += op.values["cbc"]
         return op
 
     def stack_op(self, sizes, corner, scale):
         """Operating points of the four stacked devices, with the spare margin shared by weight."""
-        currents = self.currents(scale)
+        currents = self.nominal_currents(scale)
         margin_each = self.design["targets"]["stack_margin_each"]
         weights = self.design["targets"].get("spare_margin_weights", {})
         total = sum(weights.get(name, 1.0) for name in STACK)
@@ -164,11 +176,90 @@ class Core:
         x2 = b + vds["M2"]
         return {"X1": x1, "B": b, "X2": x2, "A": x2 + vds["M2C"]}
 
+    def resistance_ratio(self, corner):
+        if corner == "tt":
+            return 1.0
+        return read_resistance(self.sweeps, corner) / read_resistance(self.sweeps, "tt")
+
+    def sheet_resistance(self):
+        """Ohms per um of length of a 0.35 um res_high_po strip at tt."""
+        return read_resistance(self.sweeps, "tt") / self.design["reference"]["resistor_width"]
+
+    def mirror_currents(self, sizes, corner, scale, vdd, nodes):
+        """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each."""
+        ref = self.design["reference"]
+        line = self.design["lines"]["VPB"]
+        nfet = self.fit("nfet_01v8", corner)
+        pfet = self.fit(sizes["MB1"].model, corner)
+        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, 0.8)
+        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, vbn)
+        vpb_gate = 1.0
+        current = line["current"] * scale
+        for _ in range(4):
+            current = line["sink_w"] * nfet.per_um("ids", 2.0, vbn, vdd - vpb_gate)[0]
+            vpb_gate = pfet.vgs_for_current(current / line["diode_w"], line["diode_l"], vpb_gate)
+        mirrored = {}
+        for name, node in (("MB1", "A"), ("MB2", "B")):
+            size = sizes[name]
+            mirrored[name] = size.total_w * pfet.per_um("ids", size.l, vpb_gate,
+                                                        vdd - nodes[node])[0]
+        return mirrored["MB1"], mirrored["MB2"], vpb_gate
+
+    def line_op(self, sizes, corner, scale, vdd, name):
+        """Replica, source and resistor of one gate line: its voltage and its devices' points."""
+        line = self.design["lines"][name]
+        current = line["current"] * scale
+        resistance = sizes["R" + LINE_NAMES[name]].l * self.sheet_resistance() \
+            * self.resistance_ratio(corner)
+        source_node = current * resistance
+        replica = sizes["MR" + LINE_NAMES[name]]
+        fit = self.fit(replica.model, corner)
+        vgs = 0.8
+        for _ in range(4):
+            vgs = fit.vgs_for_current(current / replica.total_w, replica.l, vgs,
+                                      min(source_node, 0.8), width=replica.finger)
+        voltage = source_node + vgs
+        ops = {"MR" + LINE_NAMES[name]: self.device_op(replica, corner, current, vgs,
+                                                       min(source_node, 0.8), vgs=vgs)}
+        source = sizes["MS" + LINE_NAMES[name]]
+        ops["MS" + LINE_NAMES[name]] = self.device_op(source, corner, current, vdd - voltage, 0.0)
+        return voltage, resistance, ops
+
     def operating_point(self, sizes, corner):
+        """DC point with the source nodes set by the gate lines and the currents by the mirrors."""
         scale = self.current_scale(corner)
         vdd = CORNERS[corner].vdd
-        currents = self.currents(scale)
-        ops, margin, nodes = self.stack_op(sizes, corner, scale)
+        lines, resistances, line_ops = {}, {}, {}
+        for name in SIGNAL_LINES:
+            lines[name], resistances[name], ops = self.line_op(sizes, corner, scale, vdd, name)
+            line_ops.update(ops)
+
+        nodes = {"X1": 0.2, "B": 0.35, "X2": 0.6, "A": 0.85}
+        currents = self.nominal_currents(scale)
+        ops = {}
+        for _ in range(12):
+            i_mb1, i_mb2, vpb_gate = self.mirror_currents(sizes, corner, scale, vdd, nodes)
+            currents = self.currents(i_mb1, i_mb2)
+            ops["M1"] = self.device_op(sizes["M1"], corner, currents["M1"], nodes["X1"], 0.0)
+            for name, gate, source, drain in (("M1C", "VC1", "X1", "B"), ("M2", "VG2", "B", "X2"),
+                                              ("M2C", "VC2", "X2", "A")):
+                vsb = min(max(nodes[source], 0.0), 0.8)
+                ops[name] = self.device_op(sizes[name], corner, currents[name],
+                                           max(nodes[drain] - nodes[source], 0.0), vsb)
+            new = {"A": ops["M1"].vgs, "X1": lines["VC1"] - ops["M1C"].vgs,
+                   "B": lines["VG2"] - ops["M2"].vgs, "X2": lines["VC2"] - ops["M2C"].vgs}
+            change = max(abs(new[n] - nodes[n]) for n in nodes)
+            nodes = new
+            if change < 1e-5:
+                break
+        ops["M1"] = self.device_op(sizes["M1"], corner, currents["M1"], nodes["X1"], 0.0)
+        for name, source, drain in (("M1C", "X1", "B"), ("M2", "B", "X2"), ("M2C", "X2", "A")):
+            ops[name] = self.device_op(sizes[name], corner, currents[name],
+                                       max(nodes[drain] - nodes[source], 0.0),
+                                       min(max(nodes[source], 0.0), 0.8))
+        margin_each = self.design["targets"]["stack_margin_each"]
+        margin = ops["M1"].vgs - sum(vdsat_estimate(ops[n]) + margin_each for n in STACK)
+        saturation = min(ops[n].vds - vdsat_estimate(ops[n]) for n in STACK)
 
         # copies share the gate, source and cascode node of their originals
         ops["MLP"] = self.device_op(sizes["MLP"], corner, currents["MLP"], ops["M1"].vds, 0.0,
@@ -177,18 +268,19 @@ class Core:
                                     ops["M2"].vsb, vgs=ops["M2"].vgs)
         ops["MLPC"] = self.device_op(sizes["MLPC"], corner, currents["MLPC"], 0.4, nodes["X1"])
         ops["MBPC"] = self.device_op(sizes["MBPC"], corner, currents["MBPC"], 0.4, nodes["X2"])
-        ops["MB1"] = self.device_op(sizes["MB1"], corner, currents["MB1"], vdd - nodes["A"], 0.0)
-        ops["MB2"] = self.device_op(sizes["MB2"], corner, currents["MB2"], vdd - nodes["B"], 0.0)
+        ops["MB1"] = self.device_op(sizes["MB1"], corner, currents["MB1"], vdd - nodes["A"], 0.0,
+                                    vgs=vpb_gate)
+        ops["MB2"] = self.device_op(sizes["MB2"], corner, currents["MB2"], vdd - nodes["B"], 0.0,
+                                    vgs=vpb_gate)
+        ops.update(line_ops)
         for name, current in (("LBP", currents["MBP"]), ("LLP", currents["MLP"])):
             load = self.load_size()
             fit = self.fit(load.model, corner)
             vgs = fit.vgs_for_current(current / load.total_w, load.l, 0.7)
             ops[name] = self.device_op(load, corner, current, vgs, 0.0, vgs=vgs)
-
-        lines = {"VC1": nodes["X1"] + ops["M1C"].vgs, "VG2": nodes["B"] + ops["M2"].vgs,
-                 "VC2": nodes["X2"] + ops["M2C"].vgs}
         return {"corner": corner, "scale": scale, "vdd": vdd, "ops": ops, "margin": margin,
-                "nodes": nodes, "lines": lines}
+                "saturation": saturation, "nodes": nodes, "lines": lines,
+                "resistances": resistances}
 
     def load_size(self):
         load = self.design["load"]
@@ -205,14 +297,14 @@ class Core:
         nfet = size.model.startswith("nfet")
         if self.design["devices"][name].get("terminal", "gate") == "gate":
             vgs = voltage if nfet else vdd - voltage
-            return fit.value("cgg", size.total_w, size.l, vgs, 0.0)
+            return fit.value("cgg", size.total_w, size.l, vgs, 0.0, 0.0, size.finger)
 
-        # channel on the node and gate on the far rail
+        # channel on the node and gate on the far rail: gate, depletion and junctions
         vgs = vdd - voltage if nfet else voltage
         vsb = voltage if nfet else vdd - voltage
-        values = [fit.value(q, size.total_w, size.l, vgs, 0.0, vsb) for q in ("cgs", "cgd")]
-        junction = [fit.value(q, size.total_w, size.l, vgs, 0.0, vsb) for q in ("cdb", "csb")]
-        return sum(values) + size.junction_scale() * sum(junction)
+        values = [fit.value(q, size.total_w, size.l, vgs, 0.0, vsb, size.finger)
+                  for q in ("cgs", "cgd", "cbc")]
+        return sum(values) + self.cap_junction(name, size, point)
 
     def cap_junction(self, name, size, point):
         if self.design["devices"][name].get("terminal", "gate") == "gate":
@@ -220,35 +312,49 @@ class Core:
         voltage = point["nodes"]["B"] if name == "CB" else point["nodes"]["A"]
         fit = self.fit(size.model, point["corner"])
         vgs, vsb = point["vdd"] - voltage, voltage
-        return size.junction_scale() * sum(fit.value(q, size.total_w, size.l, vgs, 0.0, vsb)
-                                           for q in ("cdb", "csb"))
+        return size.junction_scale() * sum(fit.value(q, size.total_w, size.l, vgs, 0.0, vsb,
+                                                     size.finger) for q in ("cdb", "csb"))
 
     # small-signal network
 
     def network(self, sizes, point, caps=None):
         ops = point["ops"]
-        net = Network(["A", "B", "X1", "X2", "G2", "XP", "XL", "BP", "LP"])
+        net = Network(["A", "B", "X1", "X2", "G2", "XP", "XL", "BP", "LP", "C1", "C2",
+                       "SG2", "SC1", "SC2"])
         wiring = {
-            "M1": ("X1", "A", GROUND), "M1C": ("B", GROUND, "X1"),
-            "M2": ("X2", "G2", "B"), "M2C": ("A", GROUND, "X2"),
-            "MBP": ("XP", "G2", "B"), "MBPC": ("BP", GROUND, "XP"),
-            "MLP": ("XL", "A", GROUND), "MLPC": ("LP", GROUND, "XL"),
+            "M1": ("X1", "A", GROUND), "M1C": ("B", "C1", "X1"),
+            "M2": ("X2", "G2", "B"), "M2C": ("A", "C2", "X2"),
+            "MBP": ("XP", "G2", "B"), "MBPC": ("BP", "C2", "XP"),
+            "MLP": ("XL", "A", GROUND), "MLPC": ("LP", "C1", "XL"),
             "MB1": ("A", GROUND, GROUND), "MB2": ("B", GROUND, GROUND),
             "LBP": ("BP", "BP", GROUND), "LLP": ("LP", "LP", GROUND),
+            "MRG2": ("G2", "G2", "SG2"), "MRC1": ("C1", "C1", "SC1"),
+            "MRC2": ("C2", "C2", "SC2"),
+            "MSG2": ("G2", GROUND, GROUND), "MSC1": ("C1", GROUND, GROUND),
+            "MSC2": ("C2", GROUND, GROUND),
         }
         for name, (d, g, s) in wiring.items():
             net.mos(small_signal(name, ops[name], d, g, s))
+        for name in SIGNAL_LINES:
+            net.conductance("S" + LINE_NAMES[name], GROUND, 1 / point["resistances"][name])
 
         caps = caps or {name: self.cap_device_value(name, sizes[name], point)
                         for name in ("CA", "CB", "CG")}
         net.capacitor("A", GROUND, caps["CA"])
         net.capacitor("B", GROUND, caps["CB"])
         net.capacitor("G2", GROUND, caps["CG"])
+        for name in ("VC1", "VC2"):
+            net.capacitor(LINE_NAMES[name], GROUND, self.decoupling(sizes, point, name))
+        nodes = {"A": "A", "B": "B", "G2": "G2", "VC1": "C1", "VC2": "C2"}
         for node, value in self.design["wire"].items():
-            net.capacitor(node, GROUND, value)
-        net.conductance("G2", GROUND, 1 / self.design["bias"]["vg2_driver_resistance"])
+            net.capacitor(nodes[node], GROUND, value)
         net.conductance("B", GROUND, 1 / self.design["targets"]["source_resistance"])
         return net
+
+    def decoupling(self, sizes, point, name):
+        size = sizes["CC" + name[-1]]
+        fit = self.fit(size.model, point["corner"])
+        return fit.value("cgg", size.total_w, size.l, point["lines"][name], 0.0, 0.0, size.finger)
 
     def load_admittance(self, op):
         v = op.values
@@ -269,18 +375,21 @@ class Core:
     def size_transistor(self, name, corner, current, vds, vsb):
         spec = self.design["devices"][name]
         fit = self.fit(spec["model"], corner)
-        if "gm_id" in spec:
-            vgs = fit.vgs_for_gm_id(spec["gm_id"], spec["l"], vds, vsb)
-            density = fit.per_um("ids", spec["l"], vgs, vds, vsb)[0]
-        else:
-            density = spec["current_density"]
-        total = current / density
         units = int(spec["units"])
-        nf = 1 if units > 1 else max(1, int(round(total / FINGER_WIDTH)))
+        finger_width = spec.get("finger_width", FINGER_WIDTH)
+
+        # the finger width moves the current density, so the width is solved twice more
+        width = None
+        for _ in range(3):
+            vgs = fit.vgs_for_gm_id(spec["gm_id"], spec["l"], vds, vsb, width=width)
+            density = fit.per_um("ids", spec["l"], vgs, vds, vsb, width)[0]
+            total = current / density
+            nf = 1 if units > 1 else max(1, int(round(total / finger_width)))
+            width = total / units / nf
         return Size(spec["model"], grid(total / units), spec["l"], units, nf)
 
     def size_devices(self):
-        currents = self.currents(1.0)
+        currents = self.nominal_currents(1.0)
         vds = {name: 0.15 for name in STACK}
         sizes = {}
         for _ in range(6):
@@ -289,24 +398,49 @@ class Core:
             for name in STACK:
                 sizes[name] = self.size_transistor(name, "tt", currents[name], vds[name], vsb[name])
             self.add_fixed_devices(sizes, currents)
-            ops, margin, _ = self.stack_op(sizes, "tt", 1.0)
+            ops, margin, nodes = self.stack_op(sizes, "tt", 1.0)
             new = {name: ops[name].vds for name in STACK}
             if max(abs(new[n] - vds[n]) for n in STACK) < 1e-4:
                 break
             vds = new
+        self.size_lines(sizes, ops, nodes)
         return sizes
 
     def add_fixed_devices(self, sizes, currents):
+        vpb = self.design["lines"]["VPB"]
         for name in ("MB1", "MB2"):
-            sizes[name] = self.size_transistor(name, "tt", currents[name], 0.6, 0.0)
+            spec = self.design["devices"][name]
+            total = currents[name] / vpb["current"] * vpb["diode_w"]
+            sizes[name] = fingered(spec["model"], total, spec["l"])
         m1, m2, m1c, m2c = (sizes[n] for n in ("M1", "M2", "M1C", "M2C"))
         sizes["MLP"] = Size(m1.model, m1.w, m1.l, m1.units * self.m)
         sizes["MBP"] = Size(m2.model, m2.w, m2.l, m2.units * self.k)
-        sizes["MLPC"] = fingered(m1c.model, m1c.total_w * self.m, m1c.l)
-        sizes["MBPC"] = fingered(m2c.model, m2c.total_w * self.k, m2c.l)
+        sizes["MLPC"] = Size(m1c.model, grid(m1c.w * self.m), m1c.l, 1, m1c.nf * self.m)
+        sizes["MBPC"] = Size(m2c.model, grid(m2c.w * self.k), m2c.l, 1, m2c.nf * self.k)
         for name in ("CA", "CB", "CG"):
             spec = self.design["devices"][name]
             sizes.setdefault(name, Size(spec["model"], 1.0, spec["l"], int(spec["units"])))
+
+    def size_lines(self, sizes, ops, nodes):
+        """Replicas at their device's current density and resistors that set its source node."""
+        density = self.design["reference"]["vbp_density"]
+        sheet = self.sheet_resistance()
+        for name in SIGNAL_LINES:
+            line = self.design["lines"][name]
+            device = sizes[line["replica"]]
+            op = ops[line["replica"]]
+            suffix = LINE_NAMES[name]
+            width = grid(device.total_w * line["current"] / op.current)
+            sizes["MR" + suffix] = Size(device.model, width, device.l)
+            sizes["MS" + suffix] = fingered("pfet_01v8", line["current"] / density, 2.0)
+            sizes["R" + suffix] = Size(RESISTOR, self.design["reference"]["resistor_width"],
+                                       grid(nodes[line["node"]] / line["current"] / sheet))
+            if "decoupling_units" in line:
+                sizes["CC" + suffix[-1]] = Size("nfet_01v8", line["decoupling_w"],
+                                                line["decoupling_l"], line["decoupling_units"])
+        vpb = self.design["lines"]["VPB"]
+        sizes["MNPB"] = Size("nfet_01v8", vpb["sink_w"], 2.0)
+        sizes["MPB"] = Size(sizes["MB1"].model, vpb["diode_w"], vpb["diode_l"])
 
     def vg2_capacitance(self, point, f0):
         """Smallest CG that holds VG2 under the set share of the pair's impedance at f0."""
@@ -314,9 +448,16 @@ class Core:
         pair = ops["M2"].values["cgs"] + ops["MBP"].values["cgs"]
         ratio = self.design["targets"]["vg2_impedance_design"]
         omega = 2 * np.pi * f0
-        g_driver = 1 / self.design["bias"]["vg2_driver_resistance"]
+        g_driver = 1 / self.vg2_driver_resistance(point)
         need = (omega * pair / ratio) ** 2 - g_driver ** 2
         return float(np.sqrt(max(need, 0.0)) / omega)
+
+    @staticmethod
+    def vg2_driver_resistance(point):
+        """Diode replica over its resistor, seen from VG2."""
+        replica = point["ops"]["MRG2"].values
+        resistance = point["resistances"]["VG2"]
+        return (1 + (replica["gm"] + replica["gmbs"]) * resistance) / replica["gm"]
 
     def solve_caps(self, sizes, point):
         targets = self.design["targets"]
@@ -347,11 +488,11 @@ class Core:
     def size_caps(self, sizes, point, caps):
         for name, value in caps.items():
             size = sizes[name]
-            nf = 1
+            nf, w = 1, FINGER_WIDTH
             for _ in range(3):
-                per_um = self.cap_device_value(name, Size(size.model, 1.0, size.l, 1, nf), point)
+                per_um = self.cap_device_value(name, Size(size.model, w, size.l, 1, nf), point) / w
                 w = value / per_um / size.units
-                nf = max(1, int(round(w / FINGER_WIDTH)))
+                nf = max(1, int(round(w / FINGER_WIDTH))) if size.units == 1 else 1
 
             # CG is a lower bound, so it rounds up
             w = grid(np.ceil(w / 0.01 - 1e-9) * 0.01) if name == "CG" else grid(w)
@@ -405,13 +546,14 @@ class Core:
         cg = self.cap_device_value("CG", sizes["CG"], point)
         pair_cgs = m2.values["cgs"] + ops["MBP"].values["cgs"]
         omega = 2 * np.pi * f0
-        z_g2 = 1 / abs(1 / self.design["bias"]["vg2_driver_resistance"] + 1j * omega * cg)
+        z_g2 = 1 / abs(1 / self.vg2_driver_resistance(point) + 1j * omega * cg)
         return {
             "corner": corner, "vdd": point["vdd"], "scale": point["scale"],
             "f0": f0, "q": q, "gain_db": 20 * np.log10(gain),
             "f0_ideal": f0_ideal(gm1, gs2, c1, c2), "q_ideal": q_ideal(gm1, gs2, c1, c2, g_b),
             "gm1": gm1, "gs2": gs2, "gb": g_b, "c1": c1, "c2": c2,
-            "stack_margin": point["margin"], "nodes": point["nodes"], "lines": point["lines"],
+            "stack_margin": point["margin"], "saturation": point["saturation"],
+            "nodes": point["nodes"], "lines": point["lines"],
             "line_headroom": point["vdd"] - max(point["lines"].values()),
             "i_m1": m1.current, "v_b": v_b, "v_a": v_a,
             "hd2_pair_db": harmonic_db(pair_current, v_b),
@@ -455,8 +597,12 @@ def cascode_pole(ops):
     return min(poles)
 
 
-SUFFIXED = ("M1", "M2", "MBP", "MLP", "CA", "CB", "CG")
-CELL = {"MBP": "outputs", "MBPC": "outputs", "MLP": "outputs", "MLPC": "outputs"}
+SUFFIXED = ("M1", "M2", "MBP", "MLP", "CA", "CB", "CG", "CC1", "CC2")
+CELL = {"MBP": "outputs", "MBPC": "outputs", "MLP": "outputs", "MLPC": "outputs",
+        "MRG2": "bias_mirror", "MRC1": "bias_mirror", "MRC2": "bias_mirror",
+        "MSG2": "bias_mirror", "MSC1": "bias_mirror", "MSC2": "bias_mirror",
+        "RG2": "bias_mirror", "RC1": "bias_mirror", "RC2": "bias_mirror",
+        "CC1": "bias_mirror", "CC2": "bias_mirror", "MNPB": "bias_mirror", "MPB": "bias_mirror"}
 
 
 def instance_names(name, size):
@@ -474,9 +620,24 @@ def size_reasons(core, sizes, caps, point):
     for name in ("MB1", "MB2"):
         density = ops[name].current / sizes[name].total_w
         reasons[name] = f"{ops[name].current * 1e6:.0f} uA at {density * 1e6:.2f} uA/um"
+    ratio = core.design["targets"]["vg2_impedance_design"]
     reasons["CA"] = f"{caps['CA'] * 1e15:.0f} fF, C1 for f0 and Q"
     reasons["CB"] = f"{caps['CB'] * 1e15:.0f} fF, C2 for f0 and Q"
-    reasons["CG"] = f"{caps['CG'] * 1e15:.0f} fF, VG2 under 5% of pair"
+    reasons["CG"] = f"{caps['CG'] * 1e15:.0f} fF, VG2 at {ratio * 100:.0f}% of pair"
+    for name in SIGNAL_LINES:
+        line = core.design["lines"][name]
+        suffix = LINE_NAMES[name]
+        current = line["current"] * 1e6
+        reasons["MR" + suffix] = f"{line['replica']} density, {current:.0f} uA"
+        reasons["MS" + suffix] = f"{current:.0f} uA from VBP"
+        reasons["R" + suffix] = (f"V({line['node']}) {point['nodes'][line['node']]:.2f} V "
+                                 f"at {current:.0f} uA")
+    for name in ("VC1", "VC2"):
+        value = core.decoupling(sizes, point, name)
+        reasons["CC" + name[-1]] = f"{name} AC ground, {value * 1e15:.0f} fF in all"
+    vpb = core.design["lines"]["VPB"]
+    reasons["MNPB"] = f"{vpb['current'] * 1e6:.0f} uA on VBN"
+    reasons["MPB"] = f"VPB diode, {vpb['current'] / vpb['diode_w'] * 1e6:.2f} uA/um as MB1"
     return reasons
 
 
@@ -490,11 +651,15 @@ def sizes_document(core, sizes, caps, results):
             "nf": size.nf, "units": size.units, "instances": instance_names(name, size),
             "reason": reasons[name],
         }
+
+        # the resistor symbol has a fixed width and no fingers
+        if size.model == RESISTOR:
+            del devices[name]["w"], devices[name]["nf"]
     bias = core.design["bias"]
     return {
         "targets": {"f0_hz": core.design["targets"]["f0"], "q": core.design["targets"]["q"]},
         "bias_tt": {"i_mb1": bias["i_mb1"], "i_mb2": bias["i_mb2"], "k": core.k, "m": core.m,
-                    "vg2_driver_ohm": bias["vg2_driver_resistance"]},
+                    "vg2_driver_ohm": round(core.vg2_driver_resistance(point))},
         "devices": devices,
         "lines_tt": {k: round(v, 4) for k, v in point["lines"].items()},
         "nodes_tt": {k: round(v, 4) for k, v in point["nodes"].items()},
@@ -542,10 +707,12 @@ def check_rows(core, results):
 def format_report(core, sizes, caps, results, document):
     lines = ["viobiq core sizing", ""]
     lines.append("Sizes (W is per unit, in um)")
-    lines.append(f"{'device':8} {'cell':8} {'model':14} {'W':>8} {'L':>6} {'nf':>3} {'units':>5}  reason")
+    lines.append(f"{'device':8} {'cell':11} {'model':16} {'W':>8} {'L':>6} {'nf':>3} {'units':>5}  reason")
     for name, entry in document["devices"].items():
-        lines.append(f"{name:8} {entry['cell']:8} {entry['model']:14} {entry['w']:8.2f} "
-                     f"{entry['l']:6.2f} {entry['nf']:3d} {entry['units']:5d}  {entry['reason']}")
+        width = f"{entry['w']:8.2f}" if "w" in entry else f"{'':8}"
+        fingers = f"{entry['nf']:3d}" if "nf" in entry else f"{'':3}"
+        lines.append(f"{name:8} {entry['cell']:11} {entry['model']:16} {width} "
+                     f"{entry['l']:6.2f} {fingers} {entry['units']:5d}  {entry['reason']}")
     lines += ["", "Capacitor device values at tt: " + ", ".join(
         f"{k} {v * 1e15:.0f} fF" for k, v in caps.items())]
     lines.append("Line voltages at tt: " + ", ".join(
@@ -574,12 +741,6 @@ def format_report(core, sizes, caps, results, document):
     for label, ok, value in check_rows(core, results):
         lines.append(f"{'met ' if ok else 'MISS'}  {label}: {value}")
 
-    narrow = [name for name, size in sizes.items() if size.w / size.nf < MIN_FINGER_WIDTH]
-    if narrow:
-        lines += ["", f"Fingers under {MIN_FINGER_WIDTH:g} um ({', '.join(narrow)}) fall in narrower "
-                  "model bins than the 10 um sweep.",
-                  "Their current per um at a given VGS is a few percent lower, which moves their VGS",
-                  "by a few mV and their gm and capacitance by about 1%."]
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .kit import CORNERS, model_header
+from .kit import CORNERS, SPICEINIT, model_header
 
 W_REF = 10.0
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.8, 0.025
@@ -17,10 +17,10 @@ RES_CURRENT = 10e-6
 MAX_JOBS = 4
 
 COLUMNS = ("l", "w", "vsb", "vgs", "vds", "ids", "gm", "gds", "gmbs",
-           "cgg", "cgs", "cgd", "cdb", "csb", "vdsat", "vth")
+           "cgg", "cgs", "cgd", "cdb", "csb", "vdsat", "vth", "cbc")
 RES_COLUMNS = ("l", "w", "i", "v", "r")
 SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
-         "capbd", "capbs", "vdsat", "vth")
+         "capbd", "capbs", "vdsat", "vth", "cbd", "cbs")
 
 
 @dataclass(frozen=True)
@@ -30,17 +30,24 @@ class Device:
     fit_lengths: tuple
     held_lengths: tuple = ()
     vsb_values: tuple = (0.0,)
+    widths: tuple = (W_REF,)
 
     @property
     def lengths(self):
         return tuple(sorted(self.fit_lengths + self.held_lengths))
 
+    @property
+    def instances(self):
+        return [(length, width) for width in self.widths for length in self.lengths]
 
-# 0.3, 0.6, 1.2 and 2.5 um stay out of the fit and serve as held-out points
+
+# 0.3, 0.6, 1.2 and 2.5 um stay out of the fit and serve as held-out points.
+# Narrow nfet fingers sit in other model bins and carry up to 20% less current per um at
+# L = 0.15 um, so the nfet is also swept at 2 and 5 um.
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", 1,
                         (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
-                        (0.3, 0.6, 1.2, 2.5), (0.0, 0.2, 0.4, 0.6, 0.8)),
+                        (0.3, 0.6, 1.2, 2.5), (0.0, 0.2, 0.4, 0.6, 0.8), (2.0, 5.0, W_REF)),
     "pfet_01v8": Device("pfet_01v8", -1,
                         (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
                         (0.3, 0.6, 1.2, 2.5)),
@@ -63,14 +70,14 @@ def make_deck(device, corner, raw_name):
     sign = device.polarity
     lines = [f"* {device.name} sweep at {corner.name}", model_header(corner).rstrip(),
              "vd d 0 0", "vg g 0 0", "vb b 0 0"]
-    for i, length in enumerate(device.lengths):
-        lines.append(f"x{i} d g 0 b sky130_fd_pr__{device.name} l={length:g} w={W_REF:g} nf=1 "
-                     + junction(W_REF))
+    for i, (length, width) in enumerate(device.instances):
+        lines.append(f"x{i} d g 0 b sky130_fd_pr__{device.name} l={length:g} w={width:g} nf=1 "
+                     + junction(width))
     lines += [f"ir 0 rtop dc {RES_CURRENT:g}",
               f"xr rtop 0 0 sky130_fd_pr__res_high_po_0p35 l={RES_LENGTH:g}"]
 
     saves = ["v(d)", "v(b)", "v(rtop)"]
-    for i in range(len(device.lengths)):
+    for i in range(len(device.instances)):
         saves += [f"{instance_path(i, device)}[{q}]" for q in SAVED]
     lines += [".control", "set num_threads=1", "set filetype=binary", "set appendwrite"]
     for k in range(0, len(saves), 12):
@@ -147,15 +154,17 @@ def raw_to_tables(device, plots):
         vds = sign * plot["v(d)"] + 0.0
         vsb = -sign * plot["v(b)"] + 0.0
         resistance.append(plot["v(rtop)"])
-        for i, length in enumerate(device.lengths):
+        for i, (length, width) in enumerate(device.instances):
             base = instance_path(i, device)
             raw = {q: plot[f"{base}[{q}]"] for q in SAVED}
             block = np.column_stack([
-                np.full_like(vgs, length), np.full_like(vgs, W_REF), vsb, vgs, vds,
+                np.full_like(vgs, length), np.full_like(vgs, width), vsb, vgs, vds,
                 np.abs(raw["id"]), raw["gm"], raw["gds"], raw["gmbs"],
                 raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
                 raw["cgso"] - raw["cgs"], raw["cgdo"] - raw["cgd"],
                 raw["capbd"], raw["capbs"], np.abs(raw["vdsat"]), np.abs(raw["vth"]),
+                # depletion charge under the channel, which a MOS capacitor adds to its node
+                -(raw["cbd"] + raw["cbs"]),
             ])
             rows.append(block)
     table = np.vstack(rows)
@@ -203,6 +212,7 @@ def run_one(folder, device, corner):
 def run_sweeps(folder, corners=None, devices=None, jobs=MAX_JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     corners = corners or list(CORNERS)
     devices = devices or list(DEVICES)
     tasks = [(DEVICES[d], CORNERS[c]) for c in corners for d in devices]

@@ -23,7 +23,7 @@ def test_missing_sweep_fails(tmp_path):
     ("garbled_sweep.csv", "unreadable value"),
     ("missing_column_sweep.csv", "missing column.*gm"),
     ("nan_sweep.csv", "not a finite number on line 3"),
-    ("short_row_sweep.csv", "7 values a row, header has 16"),
+    ("short_row_sweep.csv", "7 values a row, header has 17"),
 ])
 def test_bad_sweep_fails(name, message):
     with pytest.raises(SizingError, match=message):

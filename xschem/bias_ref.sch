@@ -289,7 +289,7 @@ C {lab_pin.sym} 1120 490 0 1 {name=l148 lab=VSS}
 C {lab_pin.sym} 1100 460 0 0 {name=l149 lab=VSS}
 T {0.35 um, CD offsets sheet} 1128 448 0 0 0.12 0.12 {}
 T {start-up} 1860 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MPU1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MPU1 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 1880 -900 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 1920 -870 0 1 {name=l152 lab=PU1}
 C {lab_pin.sym} 1920 -900 0 1 {name=l153 lab=VDD}
 T {pull-up 1 of 10, 55 nA at tt} 1990 -905 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -780 0 0 {name=MPU2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -780 0 0 {name=MPU2 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 1880 -780 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1920 -750 0 1 {name=l156 lab=PU2}
 C {lab_pin.sym} 1920 -780 0 1 {name=l157 lab=VDD}
 T {pull-up 2 of 10} 1990 -785 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -660 0 0 {name=MPU3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -660 0 0 {name=MPU3 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 1880 -660 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 1920 -630 0 1 {name=l160 lab=PU3}
 C {lab_pin.sym} 1920 -660 0 1 {name=l161 lab=VDD}
 T {pull-up 3 of 10} 1990 -665 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -540 0 0 {name=MPU4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -540 0 0 {name=MPU4 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1880 -540 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1920 -510 0 1 {name=l164 lab=PU4}
 C {lab_pin.sym} 1920 -540 0 1 {name=l165 lab=VDD}
 T {pull-up 4 of 10} 1990 -545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -420 0 0 {name=MPU5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -420 0 0 {name=MPU5 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 1880 -420 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 1920 -390 0 1 {name=l168 lab=PU5}
 C {lab_pin.sym} 1920 -420 0 1 {name=l169 lab=VDD}
 T {pull-up 5 of 10} 1990 -425 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPU6 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPU6 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 1880 -300 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 1920 -270 0 1 {name=l172 lab=PU6}
 C {lab_pin.sym} 1920 -300 0 1 {name=l173 lab=VDD}
 T {pull-up 6 of 10} 1990 -305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -180 0 0 {name=MPU7 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -180 0 0 {name=MPU7 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 1880 -180 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 1920 -150 0 1 {name=l176 lab=PU7}
 C {lab_pin.sym} 1920 -180 0 1 {name=l177 lab=VDD}
 T {pull-up 7 of 10} 1990 -185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -60 0 0 {name=MPU8 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -60 0 0 {name=MPU8 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 1880 -60 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 1920 -30 0 1 {name=l180 lab=PU8}
 C {lab_pin.sym} 1920 -60 0 1 {name=l181 lab=VDD}
 T {pull-up 8 of 10} 1990 -65 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 60 0 0 {name=MPU9 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 60 0 0 {name=MPU9 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -370,7 +370,7 @@ C {lab_pin.sym} 1880 60 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 1920 90 0 1 {name=l216 lab=PU9}
 C {lab_pin.sym} 1920 60 0 1 {name=l217 lab=VDD}
 T {pull-up 9 of 10} 1990 55 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 180 0 0 {name=MPU10 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 180 0 0 {name=MPU10 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

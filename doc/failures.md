@@ -17,17 +17,38 @@ schematic simulations in ngspice unless an entry says otherwise.
 
 ## Sizing code
 
-Figures in this section come from the sizing code's fitted model, not from a circuit simulation.
+Figures in this section come from the sizing code's fitted model, checked against schematic
+simulations of the sizes that it returned.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | C2 fell 13% at slow and -40 C and moved with V(B) | CB was a pfet with its gate on B, whose 1.2 V of VSG was close to threshold | CB is an nfet with its channel on B and its gate on VDD |
 | VC2 only 0.11 to 0.2 V below VDD at slow | The spare stack voltage was shared evenly between the four devices | M2C takes the largest share, which leaves 0.28 V |
 | 19 mV of stack margin at fast and 85 C | Cascodes at gm/Id 18 | Cascodes at gm/Id 20 or more |
-| f0 spread of +22% at fast and -40 C | M1 at L = 0.15 um in that sizing | Handled together with the schematic's choices |
 | VG2 impedance at 5.2% of the pair's at fast and -40 C | CG sized to exactly 5% at tt | CG sized to 4.5% at tt |
 | f0 1.5% high | The capacitor units' width was computed before their finger count, which halved their junction capacitance | nf and W are solved together |
 | Q of 0.3 | The stack was unpacked in the wrong order, so the BP copy got M1C's geometry | Each device is named explicitly |
+| Predicted f0 18% above the simulated 149 MHz | The depletion capacitance from CB's channel to the body (about 35 fF a unit) was missing | BSIM's cbd + cbs is swept as its own column and added at every channel-terminal capacitor and source node |
+| Widths of the 2 to 2.5 um units off by up to 20% in current | Narrow fingers carry less current per um than the 10 um sweep | nfets are swept at W = 2, 5 and 10 um, interpolated in 1/W, and widths are solved at their own finger width |
+| V(B) 86 mV off the simulation | Node voltages came from a share of the spare stack voltage | VG2, VC1 and VC2 are modelled as the mirror builds them, a replica over a resistor at each corner |
+| MB1 4% below its nominal current | Channel-length modulation in the VPB mirror | The mirror's devices are modelled at their own VDS |
+| VG2 treated as driven from 10 kohm | An assumed driver | The driver impedance comes from the replica diode over its resistor, with VC1 and VC2 as nodes with their decoupling devices |
+| VC2 only 0.188 V below VDD at slow and 85 C | Too small a share of the spare stack voltage for M2C | M2C's weight raised, giving 0.212 V |
+| Sweeps evaluated the models differently from the sign-off runs | The sweep decks ran without the sign-off's ngspice settings (HSPICE compatibility, no model check) | The sweeps write the same `.spiceinit` as the sign-off runs (`sizing/kit.py`) |
+
+## Reference
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Reference current moved 4.6 to 6% from 1.62 to 1.98 V | Drain-induced barrier lowering in the L = 2 um nfets of the K = 4 side | The pair at L = 4 um (2.4 to 3.6% now, 4.3% at ss with low R) |
+| 3.6% current sigma from the pfet mirror | With K = 4 a 1% mirror error moves the current by 3% | 8.6 kohm of `res_high_po_1p41` degeneration in each pfet source |
+| 5% current sigma from the resistor | Contact-head mismatch of four short 0.35 um strips | 8 parallel strings of 4 long strips |
+| Wake-up of 370 to 400 ns from the reference alone | A strong kick excited the loop's slow closed-loop mode | A narrow start-up device, a strong release device and 40 um^2 units |
+| A false low state (75 nA) at slow | The kick was routed from PG into NG | The kick goes to VSS through the enable device |
+| The reference did not start at slow within 11 us | The long-channel pull-up charged the start-up node too slowly | A 32 fF MIM capacitor from VDD to that node |
+| Wake-up of 450 to 760 ns | A pull-up gated by NG fed channel charge into NG | Rejected, the pull-up's gates are on VSS |
+| Ringing of a source follower added on PG | A local loop once the pfets were enlarged | Not adopted |
+| "Pclm is not positive" in the pull-up at ss, hidden by the sign-off runs' `ng_nomodcheck` | pfet W = 0.42 um, L = 20 um lies outside the model's valid range at ss | The pull-up units at W = 0.55 um, valid at every corner with the model check on |
 
 ## Benches
 
