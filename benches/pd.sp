@@ -22,6 +22,8 @@ xloadlp NLP NLP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 vsenselp NLP LP 0
 
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -40,7 +40,7 @@ and 85 C at each of them.
 | Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -16.5 dB | fast |
 | Wake-up to within 1 dB | at most 1000 ns | 385 ns | slow |
 | Supply power, loads included | at most 800 uW | 709 uW | tt |
-| Power-down current with the mixer source | at most 1 uA | 0.0068 uA | fast |
+| Power-down current with the mixer source | at most 1 uA | 0.0074 uA | fast |
 | THD at BP, 5 uA peak at f0 | at most -35 dBc | -37.2 dBc | slow |
 | Reference current after a 10 us supply ramp | at least 1 uA | 6.96 uA | slow |
 | Start-up branch current after the ramp | at most 1% | 0.00003% | fast |
@@ -81,7 +81,7 @@ pending list, `signoff/pending`, which also names every part of the specificatio
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what the build uses and runs `make test`. CI_TIME_LINE
+`.ci/run` installs what the build uses and runs `make test`. Its last full run, on a clean clone with an empty HOME on 8 cores, took 1 min 53 s, of which the sign-off run took about 35 s.
 
 ## Repository
 
