@@ -297,7 +297,7 @@ C {lab_pin.sym} 1920 -930 0 1 {name=l150 lab=VDD}
 C {lab_pin.sym} 1880 -900 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 1920 -870 0 1 {name=l152 lab=PU1}
 C {lab_pin.sym} 1920 -900 0 1 {name=l153 lab=VDD}
-T {pull-up 1 of 10, tens of nA; W 0.55 is the narrowest that ss models at L 20} 1990 -905 0 0 0.15 0.15 {}
+T {pull-up 1 of 10, tens of nA, W 0.55 because 0.42 at L 20 is outside the ss model} 1990 -905 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -780 0 0 {name=MPU2 W=0.55 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
