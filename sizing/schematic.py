@@ -105,8 +105,10 @@ def compare_sizes(document, xschem_folder):
             model = properties.get("model", Path(instances[instance_name].symbol).stem)
             if model != entry["model"]:
                 problems.append(f"{cell}: {instance_name} model {model}, sizing {entry['model']}")
-            for key, field in (("W", "w"), ("L", "l"), ("nf", "nf")):
+            fields = (("L", "l"),) if entry["model"].startswith("res_") else (("W", "w"), ("L", "l"), ("nf", "nf"))
+            for key, field in fields:
                 if field not in entry:
+                    problems.append(f"{cell}: {instance_name} has no {field} in the sizing")
                     continue
                 wanted = entry[field]
                 have = _number(properties.get(key))

@@ -35,6 +35,14 @@ def test_compare_finds_wrong_width_count_and_mult(tmp_path):
                         "core: MB1 mult=2"]
 
 
+def test_compare_reports_a_size_that_the_sizing_lacks(tmp_path):
+    (tmp_path / "core.sch").write_text((CASES / "parser_core.sch").read_text())
+    document = {"devices": {
+        "M1C": {"cell": "core", "model": "nfet_01v8", "l": 0.15, "nf": 9, "instances": ["M1C"]},
+    }}
+    assert compare_sizes(document, tmp_path) == ["core: M1C has no w in the sizing"]
+
+
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(SizingError, match="schematic missing"):
         parse_schematic(tmp_path / "core.sch")

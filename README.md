@@ -18,7 +18,8 @@ EN ----->| bias_ref  |---------->| bias_mirror |------------------>|  core  |---
 The mixer's signal current enters node B (IN) of a two-integrator loop built from two nfets. M1 is
 common source with its gate on node A, M2 is common gate from B, and the BP and LP outputs are
 cascoded copies of the two loop currents that sink current from the next stage's input mirror.
-The plan and its derivation are in `doc/design_review.rst` and in the comments of the sizing code.
+The loop's nodal model, with its parasitics, is `sizing/biquad.py`, and the review of the plan
+with the fix of each case is in `doc/design_review.rst`.
 
 ## Results
 
@@ -26,8 +27,9 @@ Every figure below comes from one run of `signoff run signoff/viobiq.toml` on th
 netlists (the four xschem leaves with junction areas, and the top level's wire-load estimates).
 No layout is drawn yet, so no figure is from an extracted layout, and there is no model yet. The
 corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and C,
-1.98 V, 85 C). Rows marked "every corner" were run at all three, and the f0 and Q rows at -40, 27
-and 85 C at each of them.
+1.98 V, 85 C). The rows bound at tt alone (f0 at tt, power, mismatch) ran there, power-down ran
+at fast, and every other row ran at all three corners, the f0 and Q rows at -40, 27 and 85 C at
+each. "Where" names the corner of the worst value.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
@@ -65,8 +67,9 @@ carry the sizes that the code returns.
 
 At tt the code predicts f0 = 150.0 MHz and Q = 1.000, against 148.0 MHz and 0.979 in the sign-off
 run above. Its report (`build/sizing/report.txt`) also checks the plan's own targets, and three of
-them read MISS: the stack margin at fast and 85 C (-5 mV, estimated with VDSsat = 2 Id/gm, while
-every device is saturated there in simulation), the common-gate pair's HD2 at slow (-41.7 dBc
+them read MISS: the stack margin at fast and 85 C (-5 mV, estimated with VDSsat = 2 Id/gm, although scratch
+schematic runs made while sizing, which are not a project target, showed every device of the
+stack saturated there), the common-gate pair's HD2 at slow (-41.7 dBc
 against -43) and the junction and wire share of C1 and C2 (10.2% against 10%).
 
 ## Building and testing

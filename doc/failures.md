@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and its fix. Figures come from
-schematic simulations in ngspice unless an entry says otherwise.
+schematic simulations in ngspice made in scratch decks while designing, which the project does not
+keep, unless an entry says otherwise. The Benches section's figures come from `signoff` runs of
+`signoff/viobiq.toml` on the schematic.
 
 ## Core, outputs and bias mirror
 
