@@ -84,7 +84,7 @@ pending list, `signoff/pending`, which also names every part of the specificatio
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what the build uses and runs `make test`. Its last full run, on a clean clone with an empty HOME on 8 cores, took 1 min 43 s, of which the sign-off run took about 30 s.
+`.ci/run` installs what the build uses and runs `make test`. Its last full run, on a clean clone with an empty HOME on 8 cores, took 1 min 36 s, of which the sign-off run took about 30 s.
 
 ## Repository
 
