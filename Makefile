@@ -1,7 +1,12 @@
 # viobiq build and test
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+STAMP := $(VENV)/installed
+
+# The benches' measurement scripts run as python3, so the venv comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -12,6 +17,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists sizing typ
 
+# The project's own Python, so that a new checkout needs only python3 with its venv module
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
+
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
@@ -21,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@test -s $@
 
-sweeps:
+sweeps: $(STAMP)
 	$(PYTHON) -m sizing sweep
 	$(PYTHON) -m sizing fit
 
@@ -33,7 +44,7 @@ schematics: sizing
 	$(PYTHON) xschem/generate.py --sizes build/sizing/core_sizes.json
 
 # every bench once at the typical corner
-typ: netlists
+typ: netlists $(STAMP)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/viobiq.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -41,7 +52,7 @@ typ: netlists
 pytest: netlists sizing
 	$(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: netlists $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -50,11 +61,11 @@ signoff: netlists
 test: pytest signoff
 
 # doc/response.png from the last signoff run of signoff/viobiq.toml
-plots:
+plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # design values of the reference current for the benches' guard
-iref-table: netlists
+iref-table: netlists $(STAMP)
 	$(PYTHON) -m meas.iref_table
 
 clean:
