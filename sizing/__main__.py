@@ -15,12 +15,12 @@ def command_sweep(args):
 def command_fit(args):
     from .data import read_sweep
     from .fit import DeviceFit, held_out_errors
-    from .kit import CORNERS
+    from .kit import SWEEP_SETS
     limit = 0.05
     lines = [f"{'device':10} {'corner':10} {'quantity':8} {'mean %':>7} {'max %':>7} {'points':>7}"]
     failed = []
     for device in ("nfet_01v8", "pfet_01v8"):
-        for corner in CORNERS:
+        for corner in SWEEP_SETS:
             table = read_sweep(args.sweeps, device, corner)
             errors = held_out_errors(table, DeviceFit(table, device))
             for quantity, (mean, worst, count) in errors.items():

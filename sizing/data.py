@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .sweep import COLUMNS, RES_COLUMNS, res_csv, sweep_csv
+from .sweep import CAP_COLUMNS, COLUMNS, RES_COLUMNS, cap_csv, res_csv, sweep_csv
 
 
 def read_table(path, columns):
@@ -40,3 +40,7 @@ def read_sweep(folder, device, corner):
 def read_resistance(folder, corner):
     table = read_table(res_csv(folder, corner), RES_COLUMNS)
     return float(table["r"][0]) * float(table["w"][0]) / float(table["l"][0])
+
+
+def read_caps(folder, corner):
+    return read_table(cap_csv(folder, corner), CAP_COLUMNS)

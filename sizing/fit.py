@@ -5,13 +5,13 @@ from scipy.interpolate import CubicSpline, RectBivariateSpline
 from scipy.optimize import brentq
 
 from . import SizingError
-from .data import read_sweep
+from .data import read_caps, read_sweep
 from .sweep import DEVICES, VGS_STEP
 
 LOG_QUANTITIES = ("ids", "gm", "gds", "gmbs")
 LINEAR_QUANTITIES = ("cgg", "cgs", "cgd", "cdb", "csb", "cbc")
 WIDTH_SCALED = LOG_QUANTITIES + LINEAR_QUANTITIES
-QUANTITIES = LOG_QUANTITIES + LINEAR_QUANTITIES
+QUANTITIES = LOG_QUANTITIES + LINEAR_QUANTITIES + ("vdsat",)
 
 # every other VGS step is fitted, the steps in between are held out
 FIT_VGS_STEP = 2 * VGS_STEP
@@ -174,6 +174,41 @@ class DeviceFit:
 @lru_cache(maxsize=None)
 def load_fit(folder, device, corner):
     return DeviceFit(read_sweep(folder, device, corner), device)
+
+
+class CapTable:
+    """Capacitance of each swept capacitor device against its node voltage, per um of width."""
+
+    def __init__(self, table):
+        self.curves = {}
+        keys = zip(table["polarity"], np.round(table["l"], 6))
+        groups = {}
+        for row, key in enumerate(keys):
+            groups.setdefault((int(round(key[0])), float(key[1])), []).append(row)
+        for key, rows in groups.items():
+            rows = np.array(rows)
+            order = np.argsort(table["v"][rows])
+            voltage = table["v"][rows][order]
+            if len(voltage) < 4 or np.any(np.diff(voltage) <= 0):
+                raise SizingError(f"capacitor table: too few or repeated voltages for {key}")
+            per_um = table["c"][rows][order] / table["w"][rows][order]
+            self.curves[key] = CubicSpline(voltage, per_um)
+            self.curves[key].span = (voltage[0], voltage[-1])
+
+    def value(self, model, length, width, voltage):
+        key = (DEVICES[model].polarity, round(float(length), 6))
+        if key not in self.curves:
+            raise SizingError(f"no capacitor sweep of {model} at L = {length} um")
+        curve = self.curves[key]
+        low, high = curve.span
+        if not low - 1e-9 <= voltage <= high + 1e-9:
+            raise SizingError(f"{model} capacitor at {voltage:.3f} V, outside {low} to {high} V")
+        return width * float(curve(voltage))
+
+
+@lru_cache(maxsize=None)
+def load_caps(folder, corner):
+    return CapTable(read_caps(folder, corner))
 
 
 def held_out_points(table, device_name, min_current_per_um=1e-6, vds_margin=0.05):

@@ -12,6 +12,12 @@ class Corner:
     rescap: str
     vdd: float
     temp: float
+    sweep: str = ""
+
+    @property
+    def sweep_set(self):
+        """Name of the device sweeps that serve this corner (the supply does not enter them)."""
+        return self.sweep or self.name
 
 
 # Same model sets as the sign-off corners, with the temperatures that the sizing report needs
@@ -22,10 +28,21 @@ CORNERS = {
     "fast_hot": Corner("fast_hot", "ff", "res_low__cap_low", 1.98, 85.0),
     "slow_cold": Corner("slow_cold", "ss", "res_high__cap_high", 1.62, -40.0),
     "slow_hot": Corner("slow_hot", "ss", "res_high__cap_high", 1.62, 85.0),
+
+    # crossings at 1.62 V, where the stack under A has the least room
+    "ss_low_cold": Corner("ss_low_cold", "ss", "res_low__cap_low", 1.62, -40.0),
+    "ss_low_hot": Corner("ss_low_hot", "ss", "res_low__cap_low", 1.62, 85.0),
+    "ff_high_cold": Corner("ff_high_cold", "ff", "res_high__cap_high", 1.62, -40.0),
+    "ff_high_hot": Corner("ff_high_hot", "ff", "res_high__cap_high", 1.62, 85.0),
+    "ff_low_cold": Corner("ff_low_cold", "ff", "res_low__cap_low", 1.62, -40.0, "fast_cold"),
+    "ff_low_hot": Corner("ff_low_hot", "ff", "res_low__cap_low", 1.62, 85.0, "fast_hot"),
 }
 
+SWEEP_SETS = tuple(name for name, corner in CORNERS.items() if corner.sweep_set == name)
+
 # the ngspice settings of the sign-off runs, so that sweeps see the same model evaluation
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+             "set numdgt=10\n")
 
 PARAMETER_SETS = {
     "res_typical": "parameters_res_nom", "res_low": "parameters_res_low",

@@ -4,19 +4,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, fsolve
+from scipy.optimize import brentq, fsolve, linprog, minimize_scalar
 
 from . import SizingError
 from .biquad import (GROUND, Network, SmallSignalMos, f0_ideal, load_current, measure_bandpass,
                      node_b_conductance, q_ideal)
 from .data import read_resistance
-from .fit import load_fit
+from .fit import load_caps, load_fit
 from .kit import CORNERS
 
 DESIGN_FILE = Path(__file__).with_name("design.toml")
-REPORT_CORNERS = ("tt", "fast_cold", "slow_hot")
-ALL_CORNERS = ("tt", "tt_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot")
-HOT_CORNERS = ("tt_hot", "fast_hot", "slow_hot")
+CROSSINGS = ("ss_low_cold", "ss_low_hot", "ff_high_cold", "ff_high_hot", "ff_low_cold",
+             "ff_low_hot")
+ALL_CORNERS = ("tt", "tt_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot") + CROSSINGS
 SLOW_CORNERS = ("slow_cold", "slow_hot")
 STACK = ("M1", "M1C", "M2", "M2C")
 FINGER_WIDTH = 10.0
@@ -65,9 +65,8 @@ def grid(value, step=0.01):
     return round(round(value / step) * step, 6)
 
 
-def vdsat_estimate(op):
-    """Saturation voltage taken as 2 Id/gm, which holds from weak to strong inversion."""
-    return 2 * op.current / op.values["gm"]
+def vdsat(op):
+    return op.values["vdsat"]
 
 
 class Core:
@@ -76,11 +75,18 @@ class Core:
         self.design = design or load_design()
         bias = self.design["bias"]
         self.k = int(bias["k"])
-        self.m = int(bias["m"])
+        self.m = float(bias["m"])
         self.resistor_tt = None
+        self.scales = {}
 
     def fit(self, model, corner):
-        return load_fit(self.sweeps, model, corner)
+        return load_fit(self.sweeps, model, CORNERS[corner].sweep_set)
+
+    def caps_table(self, corner):
+        return load_caps(self.sweeps, CORNERS[corner].sweep_set)
+
+    def resistance(self, corner):
+        return read_resistance(self.sweeps, CORNERS[corner].sweep_set)
 
     # corner currents from the beta multiplier
 
@@ -115,9 +121,11 @@ class Core:
     def current_scale(self, corner):
         if corner == "tt":
             return 1.0
-        ratio = read_resistance(self.sweeps, corner) / read_resistance(self.sweeps, "tt")
-        resistance = self.reference_resistance() * ratio
-        return self.reference_current(corner, resistance) / self.design["reference"]["current"]
+        if corner not in self.scales:
+            resistance = self.reference_resistance() * self.resistance_ratio(corner)
+            self.scales[corner] = (self.reference_current(corner, resistance)
+                                   / self.design["reference"]["current"])
+        return self.scales[corner]
 
     # DC operating point
 
@@ -136,7 +144,8 @@ class Core:
         if vgs is None:
             vgs = fit.vgs_for_current(current / size.total_w, size.l, vds, vsb, width=size.finger)
         op = DeviceOp(current, vgs, vds, vsb)
-        for quantity in ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "ids", "cbc"):
+        for quantity in ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "csb", "ids", "cbc",
+                         "vdsat"):
             op.values[quantity] = fit.value(quantity, size.total_w, size.l, vgs, vds, vsb,
                                             size.finger)
         for quantity in ("cdb", "csb"):
@@ -149,7 +158,7 @@ class Core:
     def stack_op(self, sizes, corner, scale):
         """Operating points of the four stacked devices, with the spare margin shared by weight."""
         currents = self.nominal_currents(scale)
-        margin_each = self.design["targets"]["stack_margin_each"]
+        margin_each = self.design["targets"]["stack_half_margin"] / 2
         weights = self.design["targets"].get("spare_margin_weights", {})
         total = sum(weights.get(name, 1.0) for name in STACK)
         share = {name: weights.get(name, 1.0) / total for name in STACK}
@@ -160,7 +169,7 @@ class Core:
             vsb = {"M1": 0.0, "M1C": nodes["X1"], "M2": nodes["B"], "M2C": nodes["X2"]}
             ops = {name: self.device_op(sizes[name], corner, currents[name], vds[name],
                                         min(vsb[name], 0.8)) for name in STACK}
-            need = {name: vdsat_estimate(ops[name]) + margin_each for name in STACK}
+            need = {name: vdsat(ops[name]) + margin_each for name in STACK}
             margin = ops["M1"].vgs - sum(need.values())
             new = {name: max(need[name] + margin * share[name], 0.05) for name in STACK}
             if max(abs(new[n] - vds[n]) for n in STACK) < 1e-4:
@@ -179,11 +188,11 @@ class Core:
     def resistance_ratio(self, corner):
         if corner == "tt":
             return 1.0
-        return read_resistance(self.sweeps, corner) / read_resistance(self.sweeps, "tt")
+        return self.resistance(corner) / self.resistance("tt")
 
     def sheet_resistance(self):
         """Ohms per um of length of a 0.35 um res_high_po strip at tt."""
-        return read_resistance(self.sweeps, "tt") / self.design["reference"]["resistor_width"]
+        return self.resistance("tt") / self.design["reference"]["resistor_width"]
 
     def mirror_currents(self, sizes, corner, scale, vdd, nodes):
         """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each."""
@@ -205,24 +214,50 @@ class Core:
                                                         vdd - nodes[node])[0]
         return mirrored["MB1"], mirrored["MB2"], vpb_gate
 
-    def line_op(self, sizes, corner, scale, vdd, name):
-        """Replica, source and resistor of one gate line: its voltage and its devices' points."""
-        line = self.design["lines"][name]
-        current = line["current"] * scale
-        resistance = sizes["R" + LINE_NAMES[name]].l * self.sheet_resistance() \
-            * self.resistance_ratio(corner)
-        source_node = current * resistance
-        replica = sizes["MR" + LINE_NAMES[name]]
-        fit = self.fit(replica.model, corner)
-        vgs = 0.8
+    def vbp_gate(self, corner, scale):
+        """Source-gate voltage of VBP's diode, which every line source shares."""
+        fit = self.fit("pfet_01v8", corner)
+        reference = self.design["reference"]
+        density = reference["vbp_density"] * scale
+        vsg = 1.0
         for _ in range(4):
-            vgs = fit.vgs_for_current(current / replica.total_w, replica.l, vgs,
-                                      min(source_node, 0.8), width=replica.finger)
-        voltage = source_node + vgs
-        ops = {"MR" + LINE_NAMES[name]: self.device_op(replica, corner, current, vgs,
-                                                       min(source_node, 0.8), vgs=vgs)}
-        source = sizes["MS" + LINE_NAMES[name]]
-        ops["MS" + LINE_NAMES[name]] = self.device_op(source, corner, current, vdd - voltage, 0.0)
+            vsg = fit.vgs_for_current(density, 2.0, vsg, width=reference["vbp_width"])
+        return vsg
+
+    def line_op(self, sizes, corner, scale, vdd, name):
+        """Replica, source and resistor of one gate line: its voltage and its devices' points.
+
+        The line source is a pfet on VBP, which leaves saturation at the hot crossings, so the
+        line current is solved on the source's own curve rather than taken as its nominal value.
+        """
+        suffix = LINE_NAMES[name]
+        resistance = sizes["R" + suffix].l * self.sheet_resistance() * self.resistance_ratio(corner)
+        replica = sizes["MR" + suffix]
+        source = sizes["MS" + suffix]
+        fit = self.fit(replica.model, corner)
+        source_fit = self.fit(source.model, corner)
+        vsg = self.vbp_gate(corner, scale)
+
+        def line_voltage(current):
+            vgs = 0.8
+            for _ in range(4):
+                vgs = fit.vgs_for_current(current / replica.total_w, replica.l, vgs,
+                                          min(current * resistance, 0.8), width=replica.finger)
+            return current * resistance + vgs, vgs
+
+        def error(current):
+            headroom = max(vdd - line_voltage(current)[0], 0.0)
+            return source.total_w * source_fit.per_um("ids", source.l, vsg, headroom,
+                                                      width=source.finger)[0] - current
+
+        nominal = self.design["lines"][name]["current"] * scale
+        current = brentq(error, 0.2 * nominal, 1.5 * nominal, xtol=1e-10)
+        voltage, vgs = line_voltage(current)
+        source_node = current * resistance
+        ops = {"MR" + suffix: self.device_op(replica, corner, current, vgs,
+                                             min(source_node, 0.8), vgs=vgs),
+               "MS" + suffix: self.device_op(source, corner, current, vdd - voltage, 0.0,
+                                             vgs=vsg)}
         return voltage, resistance, ops
 
     def operating_point(self, sizes, corner):
@@ -257,17 +292,19 @@ class Core:
             ops[name] = self.device_op(sizes[name], corner, currents[name],
                                        max(nodes[drain] - nodes[source], 0.0),
                                        min(max(nodes[source], 0.0), 0.8))
-        margin_each = self.design["targets"]["stack_margin_each"]
-        margin = ops["M1"].vgs - sum(vdsat_estimate(ops[n]) + margin_each for n in STACK)
-        saturation = min(ops[n].vds - vdsat_estimate(ops[n]) for n in STACK)
+        halves = {"lower": nodes["B"] - vdsat(ops["M1"]) - vdsat(ops["M1C"]),
+                  "upper": nodes["A"] - nodes["B"] - vdsat(ops["M2"]) - vdsat(ops["M2C"])}
+        saturation = {n: ops[n].vds - vdsat(ops[n]) for n in STACK}
 
         # copies share the gate, source and cascode node of their originals
         ops["MLP"] = self.device_op(sizes["MLP"], corner, currents["MLP"], ops["M1"].vds, 0.0,
                                     vgs=ops["M1"].vgs)
         ops["MBP"] = self.device_op(sizes["MBP"], corner, currents["MBP"], ops["M2"].vds,
                                     ops["M2"].vsb, vgs=ops["M2"].vgs)
-        ops["MLPC"] = self.device_op(sizes["MLPC"], corner, currents["MLPC"], 0.4, nodes["X1"])
-        ops["MBPC"] = self.device_op(sizes["MBPC"], corner, currents["MBPC"], 0.4, nodes["X2"])
+        ops["MLPC"] = self.device_op(sizes["MLPC"], corner, currents["MLPC"], 0.4,
+                                     min(nodes["X1"], 0.8))
+        ops["MBPC"] = self.device_op(sizes["MBPC"], corner, currents["MBPC"], 0.4,
+                                     min(nodes["X2"], 0.8))
         ops["MB1"] = self.device_op(sizes["MB1"], corner, currents["MB1"], vdd - nodes["A"], 0.0,
                                     vgs=vpb_gate)
         ops["MB2"] = self.device_op(sizes["MB2"], corner, currents["MB2"], vdd - nodes["B"], 0.0,
@@ -278,7 +315,7 @@ class Core:
             fit = self.fit(load.model, corner)
             vgs = fit.vgs_for_current(current / load.total_w, load.l, 0.7)
             ops[name] = self.device_op(load, corner, current, vgs, 0.0, vgs=vgs)
-        return {"corner": corner, "scale": scale, "vdd": vdd, "ops": ops, "margin": margin,
+        return {"corner": corner, "scale": scale, "vdd": vdd, "ops": ops, "halves": halves,
                 "saturation": saturation, "nodes": nodes, "lines": lines,
                 "resistances": resistances}
 
@@ -289,31 +326,10 @@ class Core:
     # capacitor devices
 
     def cap_device_value(self, name, size, point):
-        """Capacitance that a capacitor device puts on its node, to AC ground."""
-        vdd = point["vdd"]
-        node = {"CA": point["nodes"]["A"], "CB": point["nodes"]["B"], "CG": point["lines"]["VG2"]}
-        voltage = node[name]
-        fit = self.fit(size.model, point["corner"])
-        nfet = size.model.startswith("nfet")
-        if self.design["devices"][name].get("terminal", "gate") == "gate":
-            vgs = voltage if nfet else vdd - voltage
-            return fit.value("cgg", size.total_w, size.l, vgs, 0.0, 0.0, size.finger)
-
-        # channel on the node and gate on the far rail: gate, depletion and junctions
-        vgs = vdd - voltage if nfet else voltage
-        vsb = voltage if nfet else vdd - voltage
-        values = [fit.value(q, size.total_w, size.l, vgs, 0.0, vsb, size.finger)
-                  for q in ("cgs", "cgd", "cbc")]
-        return sum(values) + self.cap_junction(name, size, point)
-
-    def cap_junction(self, name, size, point):
-        if self.design["devices"][name].get("terminal", "gate") == "gate":
-            return 0.0
-        voltage = point["nodes"]["B"] if name == "CB" else point["nodes"]["A"]
-        fit = self.fit(size.model, point["corner"])
-        vgs, vsb = point["vdd"] - voltage, voltage
-        return size.junction_scale() * sum(fit.value(q, size.total_w, size.l, vgs, 0.0, vsb,
-                                                     size.finger) for q in ("cdb", "csb"))
+        """Capacitance that a capacitor device puts on its node, from its own table."""
+        voltage = {"CA": point["nodes"]["A"], "CB": point["nodes"]["B"],
+                   "CG": point["lines"]["VG2"]}[name]
+        return self.caps_table(point["corner"]).value(size.model, size.l, size.total_w, voltage)
 
     # small-signal network
 
@@ -353,8 +369,8 @@ class Core:
 
     def decoupling(self, sizes, point, name):
         size = sizes["CC" + name[-1]]
-        fit = self.fit(size.model, point["corner"])
-        return fit.value("cgg", size.total_w, size.l, point["lines"][name], 0.0, 0.0, size.finger)
+        table = self.caps_table(point["corner"])
+        return table.value(size.model, size.l, size.total_w, point["lines"][name])
 
     def load_admittance(self, op):
         v = op.values
@@ -413,9 +429,13 @@ class Core:
             total = currents[name] / vpb["current"] * vpb["diode_w"]
             sizes[name] = fingered(spec["model"], total, spec["l"])
         m1, m2, m1c, m2c = (sizes[n] for n in ("M1", "M2", "M1C", "M2C"))
-        sizes["MLP"] = Size(m1.model, m1.w, m1.l, m1.units * self.m)
+        lp_units = int(round(m1.units * self.m))
+        if abs(lp_units - m1.units * self.m) > 1e-9:
+            raise SizingError(f"m = {self.m:g} is not a whole number of M1's {m1.units} units")
+        sizes["MLP"] = Size(m1.model, m1.w, m1.l, lp_units)
         sizes["MBP"] = Size(m2.model, m2.w, m2.l, m2.units * self.k)
-        sizes["MLPC"] = Size(m1c.model, grid(m1c.w * self.m), m1c.l, 1, m1c.nf * self.m)
+        sizes["MLPC"] = Size(m1c.model, grid(m1c.w * self.m), m1c.l, 1,
+                             max(1, int(round(m1c.nf * self.m))))
         sizes["MBPC"] = Size(m2c.model, grid(m2c.w * self.k), m2c.l, 1, m2c.nf * self.k)
         for name in ("CA", "CB", "CG"):
             spec = self.design["devices"][name]
@@ -461,7 +481,7 @@ class Core:
 
     def solve_caps(self, sizes, point):
         targets = self.design["targets"]
-        f0_target, q_target = targets["f0"], targets["q"]
+        f0_target, q_target = targets["f0"] / targets["schematic_f0_ratio"], targets["q"]
         cg = self.vg2_capacitance(point, f0_target)
 
         def error(x):
@@ -498,8 +518,74 @@ class Core:
             w = grid(np.ceil(w / 0.01 - 1e-9) * 0.01) if name == "CG" else grid(w)
             sizes[name] = Size(size.model, w, size.l, size.units, nf)
 
+    def place_lines(self, sizes, rounds=6, step=0.06):
+        """Line resistors that maximise the smallest stack margin over every corner and crossing.
+
+        The margins are VDS - VDSsat of the four stacked devices and each half's room beyond its
+        own rule. X1, B and X2 move at tt, each corner follows in proportion to its line current
+        times R, and a small linear program picks the move. VG2, VC1 and VC2 keep the line
+        headroom at slow.
+        """
+        sheet = self.sheet_resistance()
+        targets = self.design["targets"]
+        need = targets["stack_half_margin"]
+        for _ in range(rounds):
+            points = [self.operating_point(sizes, corner) for corner in ALL_CORNERS]
+
+            # variables dX1, dB, dX2, t: maximise t with every margin at least t
+            rows, bounds = [], []
+            for point in points:
+                follow = point["scale"] * self.resistance_ratio(point["corner"])
+                sat, halves = point["saturation"], point["halves"]
+                for gradient, value in (((1, 0, 0), sat["M1"]), ((-1, 1, 0), sat["M1C"]),
+                                        ((0, -1, 1), sat["M2"]), ((0, 0, -1), sat["M2C"]),
+                                        ((0, 1, 0), halves["lower"] - need),
+                                        ((0, -1, 0), halves["upper"] - need)):
+                    rows.append([-follow * g for g in gradient] + [1.0])
+                    bounds.append(value)
+            rooms = {self.design["lines"][name]["node"]: self.line_room(points, name,
+                                                                        targets["line_headroom"])
+                     for name in SIGNAL_LINES}
+            limits = [(-step, min(step, rooms[node])) for node in ("X1", "B", "X2")]
+            result = linprog([0, 0, 0, -1], A_ub=rows, b_ub=bounds,
+                             bounds=limits + [(None, None)], method="highs")
+            if result.status != 0:
+                raise SizingError(f"stack placement failed ({result.message})")
+            shift = dict(zip(("X1", "B", "X2"), result.x[:3]))
+
+            # X1 moves M1 and M1C only, so it splits the lower half evenly between them
+            def lower_pair(move):
+                return min(min(p["saturation"]["M1"] + f * move,
+                               p["saturation"]["M1C"] + f * (shift["B"] - move))
+                           for p, f in zip(points, follows))
+
+            follows = [p["scale"] * self.resistance_ratio(p["corner"]) for p in points]
+            best = minimize_scalar(lambda move: -lower_pair(move), method="bounded",
+                                   bounds=(-step, min(step, rooms["X1"])))
+            shift["X1"] = float(best.x)
+            for name in SIGNAL_LINES:
+                line = self.design["lines"][name]
+                resistor = sizes["R" + LINE_NAMES[name]]
+                length = resistor.l + shift[line["node"]] / (line["current"] * sheet)
+                sizes["R" + LINE_NAMES[name]] = Size(resistor.model, resistor.w, grid(length),
+                                                     resistor.units, resistor.nf)
+            if max(abs(v) for v in shift.values()) < 2e-3:
+                break
+
+    def line_room(self, points, name, headroom):
+        """How far a line's node can rise at tt before the line comes within the headroom of
+        VDD at slow."""
+        room = []
+        for point in points:
+            corner = point["corner"]
+            if corner in SLOW_CORNERS:
+                follow = point["scale"] * self.resistance_ratio(corner)
+                room.append((point["vdd"] - point["lines"][name] - headroom) / follow)
+        return min(room)
+
     def size(self):
         sizes = self.size_devices()
+        self.place_lines(sizes)
         point = self.operating_point(sizes, "tt")
         caps = self.solve_caps(sizes, point)
         self.size_caps(sizes, point, caps)
@@ -541,8 +627,7 @@ class Core:
         junction_a = (ops["M2C"].values["cdb"] + ops["MB1"].values["cdb"]
                       + self.design["wire"].get("A", 0.0))
         junction_b = (ops["M2"].values["csb"] + ops["MBP"].values["csb"] + ops["M1C"].values["cdb"]
-                      + ops["MB2"].values["cdb"] + self.design["wire"].get("B", 0.0)
-                      + self.cap_junction("CB", sizes["CB"], point))
+                      + ops["MB2"].values["cdb"] + self.design["wire"].get("B", 0.0))
         cg = self.cap_device_value("CG", sizes["CG"], point)
         pair_cgs = m2.values["cgs"] + ops["MBP"].values["cgs"]
         omega = 2 * np.pi * f0
@@ -552,17 +637,18 @@ class Core:
             "f0": f0, "q": q, "gain_db": 20 * np.log10(gain),
             "f0_ideal": f0_ideal(gm1, gs2, c1, c2), "q_ideal": q_ideal(gm1, gs2, c1, c2, g_b),
             "gm1": gm1, "gs2": gs2, "gb": g_b, "c1": c1, "c2": c2,
-            "stack_margin": point["margin"], "saturation": point["saturation"],
+            "halves": point["halves"], "saturation": point["saturation"],
             "nodes": point["nodes"], "lines": point["lines"],
             "line_headroom": point["vdd"] - max(point["lines"].values()),
             "i_m1": m1.current, "v_b": v_b, "v_a": v_a,
             "hd2_pair_db": harmonic_db(pair_current, v_b),
             "hd2_m1_db": harmonic_db(m1_current, v_a),
+            "hd2_db": in_phase_db(harmonic_db(pair_current, v_b), harmonic_db(m1_current, v_a)),
             "hd2_pair_rule_db": 20 * np.log10(0.15 * peak / (ops["M2"].current + ops["MBP"].current)),
             "parasitic_share_a": junction_a / c1, "parasitic_share_b": junction_b / c2,
             "vg2_ratio": z_g2 * omega * pair_cgs,
             "cascode_pole": cascode_pole(ops),
-            "vdsat": {name: vdsat_estimate(ops[name]) for name in STACK},
+            "vdsat": {name: vdsat(ops[name]) for name in STACK},
             "vgs": {name: ops[name].vgs for name in ops},
         }
 
@@ -584,6 +670,11 @@ def harmonic_db(transfer, amplitude, points=64):
     theta = 2 * np.pi * np.arange(points) / points
     spectrum = np.fft.rfft(transfer(amplitude * np.cos(theta)))
     return float(20 * np.log10(abs(spectrum[2]) / abs(spectrum[1])))
+
+
+def in_phase_db(*levels):
+    """Harmonics added as if in phase, which the simulated THD has followed within 1 dB."""
+    return float(20 * np.log10(sum(10 ** (level / 20) for level in levels)))
 
 
 def cascode_pole(ops):
@@ -622,7 +713,7 @@ def size_reasons(core, sizes, caps, point):
         reasons[name] = f"{ops[name].current * 1e6:.0f} uA at {density * 1e6:.2f} uA/um"
     ratio = core.design["targets"]["vg2_impedance_design"]
     reasons["CA"] = f"{caps['CA'] * 1e15:.0f} fF, C1 for f0 and Q"
-    reasons["CB"] = f"{caps['CB'] * 1e15:.0f} fF, C2 for f0 and Q"
+    reasons["CB"] = f"{caps['CB'] * 1e15:.0f} fF, C2 for f0 and Q, in accumulation"
     reasons["CG"] = f"{caps['CG'] * 1e15:.0f} fF, VG2 at {ratio * 100:.0f}% of pair"
     for name in SIGNAL_LINES:
         line = core.design["lines"][name]
@@ -665,8 +756,9 @@ def sizes_document(core, sizes, caps, results):
         "nodes_tt": {k: round(v, 4) for k, v in point["nodes"].items()},
         "corners": {r["corner"]: {
             "f0_hz": r["f0"], "q": r["q"], "bp_gain_db": r["gain_db"],
-            "stack_margin_v": r["stack_margin"], "hd2_pair_dbc": r["hd2_pair_db"],
-            "hd2_m1_dbc": r["hd2_m1_db"], "line_headroom_v": r["line_headroom"],
+            "lower_half_v": r["halves"]["lower"], "upper_half_v": r["halves"]["upper"],
+            "hd2_pair_dbc": r["hd2_pair_db"], "hd2_m1_dbc": r["hd2_m1_db"],
+            "line_headroom_v": r["line_headroom"],
         } for r in results},
     }
 
@@ -675,20 +767,32 @@ def check_rows(core, results):
     targets = core.design["targets"]
     by_corner = {r["corner"]: r for r in results}
     tt = by_corner["tt"]
-    rows = [("f0 at tt within 4% of target", abs(tt["f0"] / targets["f0"] - 1) <= 0.04,
-             f"{tt['f0'] / 1e6:.1f} MHz")]
-    spread = [r["f0"] / tt["f0"] - 1 for r in results]
+    expected = tt["f0"] * targets["schematic_f0_ratio"]
+    rows = [("f0 at tt within 4% of target, as the schematic will run",
+             abs(expected / targets["f0"] - 1) <= 0.04,
+             f"{expected / 1e6:.1f} MHz ({tt['f0'] / 1e6:.1f} MHz in the model)")]
+    spread = [r["f0"] / tt["f0"] - 1 for r in results if r["corner"] not in CROSSINGS]
     rows.append(("f0 within 20% of tt at every corner", max(abs(s) for s in spread) <= 0.2,
                  f"{min(spread) * 100:+.1f}% to {max(spread) * 100:+.1f}%"))
     qs = [r["q"] for r in results]
-    rows.append(("Q within 1.0 +/- 0.15", all(abs(q - 1) <= 0.15 for q in qs),
-                 f"{min(qs):.3f} to {max(qs):.3f}"))
-    margin = min(by_corner[c]["stack_margin"] for c in HOT_CORNERS if c in by_corner)
-    rows.append(("stack margin at 85 C not negative", margin >= 0, f"{margin * 1e3:.0f} mV"))
-    for key, label in (("hd2_pair_db", "HD2 of the pair"), ("hd2_m1_db", "HD2 of M1")):
-        worst = max(by_corner[c][key] for c in SLOW_CORNERS if c in by_corner)
-        rows.append((f"{label} at slow under {targets['hd2_limit_db']:.0f} dBc",
-                     worst <= targets["hd2_limit_db"], f"{worst:.1f} dBc"))
+    rows.append(("Q within 1.0 +/- 0.15 at every corner and crossing",
+                 all(abs(q - 1) <= 0.15 for q in qs), f"{min(qs):.3f} to {max(qs):.3f}"))
+    need = targets["stack_half_margin"]
+    for half, label in (("lower", "V(B) over VDSsat of M1 and M1C"),
+                        ("upper", "V(A) - V(B) over VDSsat of M2 and M2C")):
+        worst = min(results, key=lambda r: r["halves"][half])
+        value = worst["halves"][half]
+        rows.append((f"{label} at least {need * 1e3:.0f} mV at every corner and crossing",
+                     value >= need, f"{value * 1e3:.0f} mV at {worst['corner']}"))
+    for name in STACK:
+        worst = min(results, key=lambda r: r["saturation"][name])
+        value = worst["saturation"][name]
+        rows.append((f"{name} saturated at every corner and crossing", value > 0,
+                     f"VDS - VDSsat {value * 1e3:.0f} mV at {worst['corner']}"))
+    worst = max(results, key=lambda r: r["hd2_db"])
+    rows.append((f"HD2 of the pair and M1 under {targets['hd2_limit_db']:.1f} dBc at every corner "
+                 "and crossing", worst["hd2_db"] <= targets["hd2_limit_db"],
+                 f"{worst['hd2_db']:.1f} dBc at {worst['corner']}"))
     ratio = min(by_corner[c]["i_m1"] for c in SLOW_CORNERS if c in by_corner) / targets["input_peak"]
     rows.append((f"I(M1) at slow over {targets['min_current_to_peak']:.0f} times the input peak",
                  ratio >= targets["min_current_to_peak"], f"{ratio:.1f} times"))
@@ -721,22 +825,31 @@ def format_report(core, sizes, caps, results, document):
         f"{k} {v:.3f} V" for k, v in document["nodes_tt"].items()))
 
     lines += ["", "Figures from the parasitic small-signal model (fits of the kit's devices)"]
-    header = (f"{'corner':10} {'VDD':>5} {'I/Itt':>6} {'f0 MHz':>7} {'Q':>6} {'BP dB':>6} "
-              f"{'ideal f0':>8} {'ideal Q':>7} {'stack mV':>8} {'HD2 pair':>8} {'HD2 M1':>7} "
-              f"{'lines V':>7} {'C1 pF':>6} {'C2 pF':>6} {'casc GHz':>8}")
+    header = (f"{'corner':12} {'VDD':>5} {'temp':>4} {'I/Itt':>6} {'f0 MHz':>7} {'Q':>6} "
+              f"{'BP dB':>6} {'ideal f0':>8} {'ideal Q':>7} {'HD2 pair':>8} {'HD2 M1':>7} "
+              f"{'HD2':>6} {'lines V':>7} {'C1 pF':>6} {'C2 pF':>6} {'casc GHz':>8}")
     lines.append(header)
     for r in results:
         lines.append(
-            f"{r['corner']:10} {r['vdd']:5.2f} {r['scale']:6.3f} {r['f0'] / 1e6:7.1f} {r['q']:6.3f} "
-            f"{r['gain_db']:6.2f} {r['f0_ideal'] / 1e6:8.1f} {r['q_ideal']:7.3f} "
-            f"{r['stack_margin'] * 1e3:8.0f} {r['hd2_pair_db']:8.1f} {r['hd2_m1_db']:7.1f} "
-            f"{r['line_headroom']:7.3f} {r['c1'] * 1e12:6.3f} {r['c2'] * 1e12:6.3f} "
-            f"{r['cascode_pole'] / 1e9:8.2f}")
+            f"{r['corner']:12} {r['vdd']:5.2f} {CORNERS[r['corner']].temp:4.0f} {r['scale']:6.3f} "
+            f"{r['f0'] / 1e6:7.1f} {r['q']:6.3f} {r['gain_db']:6.2f} {r['f0_ideal'] / 1e6:8.1f} "
+            f"{r['q_ideal']:7.3f} {r['hd2_pair_db']:8.1f} {r['hd2_m1_db']:7.1f} "
+            f"{r['hd2_db']:6.1f} {r['line_headroom']:7.3f} {r['c1'] * 1e12:6.3f} "
+            f"{r['c2'] * 1e12:6.3f} {r['cascode_pole'] / 1e9:8.2f}")
+    lines += ["", "Stack under node A, in mV: each half's room over its two VDSsat, and VDS - VDSsat "
+              "of each device"]
+    lines.append(f"{'corner':12} {'V(A)':>6} {'V(B)':>6} {'lower':>6} {'upper':>6} "
+                 + " ".join(f"{name:>5}" for name in STACK))
+    for r in results:
+        lines.append(f"{r['corner']:12} {r['nodes']['A'] * 1e3:6.0f} {r['nodes']['B'] * 1e3:6.0f} "
+                     f"{r['halves']['lower'] * 1e3:6.0f} {r['halves']['upper'] * 1e3:6.0f} "
+                     + " ".join(f"{r['saturation'][name] * 1e3:5.0f}" for name in STACK))
     lines += ["",
-              "Stack margin is VGS(M1) less VDSsat + 40 mV of M1, M1C, M2 and M2C, with VDSsat",
-              "taken as 2 Id/gm. Lines is VDD less the higher of VG2 and VC2. HD2 is for a 5 uA",
-              "peak input at f0, from the fitted Ids curves. I/Itt is the current of the beta",
-              "multiplier against tt, with its res_high_po_0p35 resistor from the sweep.",
+              "VDSsat is the model's own (BSIM vdsat), fitted from the sweeps. Lines is VDD less",
+              "the higher of VG2 and VC2. HD2 is for a 5 uA peak input at f0, from the fitted Ids",
+              "curves of the common-gate pair and of M1, and the two added in phase. I/Itt is the",
+              "current of the beta multiplier against tt, with its res_high_po_0p35 resistor from",
+              "the sweep. The crossings run at 1.62 V.",
               "", "Checks"]
     for label, ok, value in check_rows(core, results):
         lines.append(f"{'met ' if ok else 'MISS'}  {label}: {value}")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .kit import CORNERS, SPICEINIT, model_header
+from .kit import CORNERS, SPICEINIT, SWEEP_SETS, model_header
 
 W_REF = 10.0
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.8, 0.025
@@ -19,6 +19,7 @@ MAX_JOBS = 4
 COLUMNS = ("l", "w", "vsb", "vgs", "vds", "ids", "gm", "gds", "gmbs",
            "cgg", "cgs", "cgd", "cdb", "csb", "vdsat", "vth", "cbc")
 RES_COLUMNS = ("l", "w", "i", "v", "r")
+CAP_COLUMNS = ("polarity", "l", "w", "v", "c")
 SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
          "capbd", "capbs", "vdsat", "vth", "cbd", "cbs")
 
@@ -43,14 +44,15 @@ class Device:
 
 # 0.3, 0.6, 1.2 and 2.5 um stay out of the fit and serve as held-out points.
 # Narrow nfet fingers sit in other model bins and carry up to 20% less current per um at
-# L = 0.15 um, so the nfet is also swept at 2 and 5 um.
+# L = 0.15 um, so the nfet is also swept at 1, 2 and 5 um. The 4 um pfet serves the line sources,
+# which carry 7% more per um than the 8 um VBP diode that they mirror.
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", 1,
                         (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
-                        (0.3, 0.6, 1.2, 2.5), (0.0, 0.2, 0.4, 0.6, 0.8), (2.0, 5.0, W_REF)),
+                        (0.3, 0.6, 1.2, 2.5), (0.0, 0.2, 0.4, 0.6, 0.8), (1.0, 2.0, 5.0, W_REF)),
     "pfet_01v8": Device("pfet_01v8", -1,
                         (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),
-                        (0.3, 0.6, 1.2, 2.5)),
+                        (0.3, 0.6, 1.2, 2.5), widths=(4.0, W_REF)),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.7, 1.0)),
 }
 
@@ -173,6 +175,67 @@ def raw_to_tables(device, plots):
     return table, res_row
 
 
+# Capacitor devices: the gate on the node, drain, source and body (or well) on VSS. An nfet
+# there is in inversion, a pfet in accumulation. Their capacitance is read from an AC run at
+# the design frequency, so Cgb counts as fully as Cgs and Cgd.
+CAP_DEVICES = (("nfet_01v8", 0.5), ("nfet_01v8", 1.0), ("nfet_01v8", 2.0),
+               ("pfet_01v8", 1.0), ("pfet_01v8", 2.0))
+CAP_WIDTH = 10.0
+CAP_FREQUENCY = 150e6
+CAP_VOLTAGES = np.round(np.arange(0.0, 1.8 + 1e-9, 0.025), 4)
+
+
+def make_cap_deck(corner):
+    lines = [f"* capacitor devices at {corner.name}", model_header(corner).rstrip(),
+             "vnode node 0 dc 0 ac 1"]
+    for i, (model, length) in enumerate(CAP_DEVICES):
+        lines.append(f"vs{i} node g{i} 0")
+        lines.append(f"x{i} 0 g{i} 0 0 sky130_fd_pr__{model} l={length:g} w={CAP_WIDTH:g} nf=1 "
+                     + junction(CAP_WIDTH))
+    lines += [".control", "set num_threads=1"]
+    for voltage in CAP_VOLTAGES:
+        lines += [f"alter vnode dc = {voltage:g}",
+                  f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
+        for i in range(len(CAP_DEVICES)):
+            lines += [f"let c{i} = imag(i(vs{i})) / (2 * pi * {CAP_FREQUENCY:g})",
+                      f'echo "cap {i} {voltage:g} $&c{i}"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_cap_log(path):
+    """Rows of (polarity, l, w, v, c) from the echo lines of a capacitor deck."""
+    rows = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "cap":
+            model, length = CAP_DEVICES[int(parts[1])]
+            polarity = DEVICES[model].polarity
+            rows.append((polarity, length, CAP_WIDTH, float(parts[2]), abs(float(parts[3]))))
+    expected = len(CAP_DEVICES) * len(CAP_VOLTAGES)
+    if len(rows) != expected:
+        raise SizingError(f"{path}: {len(rows)} capacitance values, expected {expected}")
+    return np.array(rows)
+
+
+def run_caps(folder, corner):
+    stem = f"caps_{corner.name}"
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(make_cap_deck(corner))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice failed on {deck} (see {log})")
+    write_csv(cap_csv(folder, corner.name), CAP_COLUMNS, read_cap_log(log))
+    return stem
+
+
+def cap_csv(folder, corner_name):
+    return Path(folder) / f"caps_{corner_name}.csv"
+
+
 def sweep_csv(folder, device_name, corner_name):
     return Path(folder) / f"{device_name}_{corner_name}.csv"
 
@@ -213,11 +276,12 @@ def run_sweeps(folder, corners=None, devices=None, jobs=MAX_JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    corners = corners or list(CORNERS)
+    corners = corners or list(SWEEP_SETS)
     devices = devices or list(DEVICES)
     tasks = [(DEVICES[d], CORNERS[c]) for c in corners for d in devices]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=min(jobs, MAX_JOBS)) as pool:
         futures = [pool.submit(run_one, folder, d, c) for d, c in tasks]
+        futures += [pool.submit(run_caps, folder, CORNERS[c]) for c in corners]
         done = [f.result() for f in futures]
     return done, time.monotonic() - start

@@ -47,13 +47,13 @@ def test_reference_sets_ten_microamps_at_tt():
 
 def test_finger_width_weights_go_as_one_over_w():
     fit = DeviceFit(read_sweep(SWEEPS, "nfet_01v8", "tt"), "nfet_01v8")
-    assert list(fit.widths) == [2.0, 5.0, 10.0]
+    assert list(fit.widths) == [1.0, 2.0, 5.0, 10.0]
     # 2.5 um lies a third of the way from 1/2 to 1/5
     (narrow, low), (wide, high) = fit.width_weights(2.5)
     assert (narrow, wide) == (2.0, 5.0)
     assert low == pytest.approx(2 / 3) and high == pytest.approx(1 / 3)
     assert fit.width_weights(40.0) == [(10.0, 1.0)]
-    assert fit.width_weights(1.0) == [(2.0, 1.0)]
+    assert fit.width_weights(0.5) == [(1.0, 1.0)]
     assert fit.width_weights(None) == [(10.0, 1.0)]
 
 

@@ -70,3 +70,16 @@ def test_resistor_is_checked_on_length_only(tmp_path):
     entry["l"] = 25.0
     assert compare_sizes({"devices": {"RG2": entry}}, tmp_path) == [
         "bias_mirror: RG2 L=21.8, sizing 25"]
+
+
+def test_node_capacitors_return_to_vss():
+    # the netlist of the committed core.sch: every capacitor device has all but its gate on VSS
+    netlist = ROOT / "build" / "netlist" / "core.spice"
+    assert netlist.is_file(), "netlist the schematics first"
+    devices = [line.split() for line in netlist.read_text().splitlines()
+               if line.startswith(("XCA_", "XCB_", "XCG_"))]
+    assert {line[0].split("_")[0] for line in devices} == {"XCA", "XCB", "XCG"}
+    for drain, gate, source, body, model in (line[1:6] for line in devices):
+        assert (drain, source, body) == ("VSS", "VSS", "VSS")
+        assert gate in ("NA", "IN", "VG2")
+    assert all(line[5] == "sky130_fd_pr__pfet_01v8" for line in devices if line[2] == "IN")

@@ -156,8 +156,8 @@ def core(sizes):
             + [(kind, "MPARK", {"D": "NA", "G": "ENB", "S": "VSS", "B": "VSS"},
                 "parks A, minimum size", park)])
     capacitors = (sizes.units("CA", {"D": "VSS", "G": "NA", "S": "VSS", "B": "VSS"}, "gate on A")
-                  + sizes.units("CB", {"D": "IN", "G": "VDD", "S": "IN", "B": "VSS"},
-                                "gate on VDD")
+                  + sizes.units("CB", {"D": "VSS", "G": "IN", "S": "VSS", "B": "VSS"},
+                                "gate on B, own well on VSS")
                   + sizes.units("CG", {"D": "VSS", "G": "VG2", "S": "VSS", "B": "VSS"}, ""))
     sheet.place([loop, capacitors])
     return sheet
