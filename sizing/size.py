@@ -554,12 +554,13 @@ class Core:
             shift = dict(zip(("X1", "B", "X2"), result.x[:3]))
 
             # X1 moves M1 and M1C only, so it splits the lower half evenly between them
+            follows = [p["scale"] * self.resistance_ratio(p["corner"]) for p in points]
+
             def lower_pair(move):
                 return min(min(p["saturation"]["M1"] + f * move,
                                p["saturation"]["M1C"] + f * (shift["B"] - move))
                            for p, f in zip(points, follows))
 
-            follows = [p["scale"] * self.resistance_ratio(p["corner"]) for p in points]
             best = minimize_scalar(lambda move: -lower_pair(move), method="bounded",
                                    bounds=(-step, min(step, rooms["X1"])))
             shift["X1"] = float(best.x)
@@ -613,12 +614,14 @@ class Core:
                                                   m2.vds - delta, min(m2.vsb + delta, 0.8))[0]
                              for delta in deltas])
 
+        hd2_pair = harmonic_db(pair_current, v_b)
         fit1 = self.fit(sizes["M1"].model, corner)
         m1 = ops["M1"]
 
         def m1_current(delta):
             return sizes["M1"].total_w * fit1.per_um("ids", sizes["M1"].l, m1.vgs + delta, m1.vds)
 
+        hd2_m1 = harmonic_db(m1_current, v_a)
         gm1 = m1.values["gm"]
         gs2 = m2.values["gm"] + m2.values["gmbs"]
         g_b = node_b_conductance(gs2, self.k, 1 / targets["source_resistance"])
@@ -641,9 +644,8 @@ class Core:
             "nodes": point["nodes"], "lines": point["lines"],
             "line_headroom": point["vdd"] - max(point["lines"].values()),
             "i_m1": m1.current, "v_b": v_b, "v_a": v_a,
-            "hd2_pair_db": harmonic_db(pair_current, v_b),
-            "hd2_m1_db": harmonic_db(m1_current, v_a),
-            "hd2_db": in_phase_db(harmonic_db(pair_current, v_b), harmonic_db(m1_current, v_a)),
+            "hd2_pair_db": hd2_pair, "hd2_m1_db": hd2_m1,
+            "hd2_db": in_phase_db(hd2_pair, hd2_m1),
             "hd2_pair_rule_db": 20 * np.log10(0.15 * peak / (ops["M2"].current + ops["MBP"].current)),
             "parasitic_share_a": junction_a / c1, "parasitic_share_b": junction_b / c2,
             "vg2_ratio": z_g2 * omega * pair_cgs,
@@ -673,7 +675,7 @@ def harmonic_db(transfer, amplitude, points=64):
 
 
 def in_phase_db(*levels):
-    """Harmonics added as if in phase, which the simulated THD has followed within 1 dB."""
+    """Harmonics added as if in phase, which the simulated THD has followed within 1.5 dB."""
     return float(20 * np.log10(sum(10 ** (level / 20) for level in levels)))
 
 
