@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac function wake thd power pd startup
+BENCHES := ac function wake thd power pd startup supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table clean

@@ -115,6 +115,25 @@ def bench_wake(folder, corner):
     return {"t_wake_ns": delay * 1e9}
 
 
+def ripple_ua_per_mv(supply_a_per_v, signal_gain):
+    """Input current that 1 mV of supply ripple equals at the BP output."""
+    if signal_gain <= 0:
+        raise MeasureError("the BP gain is zero")
+    return 1e3 * supply_a_per_v / signal_gain
+
+
+def bench_supply(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    frequency, bp, _ = _ac(folder)
+    centre, gain = ac.peak(frequency, bp)
+    ripple = read_table(folder / "supply.txt", ["frequency", "bp"])
+    if ripple["frequency"].shape != frequency.shape or np.any(ripple["frequency"] != frequency):
+        raise MeasureError("the supply sweep does not match the signal sweep")
+    supply = 10 ** (ac.gain_db(ripple["frequency"], ripple["bp"], centre) / 20)
+    return {"ripple_ua_per_mv": ripple_ua_per_mv(supply, gain)}
+
+
 def bench_power(folder, corner):
     wave = read_table(folder / "tran.txt", ["time", "ivdd", "iref"])
     stop = wave["time"][-1]
@@ -158,6 +177,7 @@ BENCHES = {
     "thd": bench_thd,
     "wake": bench_wake,
     "power": bench_power,
+    "supply": bench_supply,
     "pd": bench_pd,
     "startup": bench_startup,
 }

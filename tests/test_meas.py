@@ -89,6 +89,45 @@ def test_powerdown_current_adds_magnitudes():
     assert post.powerdown_current(-0.36e-6, 1.26e-6) == pytest.approx(1.62e-6)
 
 
+# supply ripple
+
+def test_ripple_is_the_input_current_per_millivolt():
+    # 1.0 mA/V from the supply against a gain of 0.865 equals 1.156 uA of input per mV
+    assert post.ripple_ua_per_mv(1.0e-3, 0.865) == pytest.approx(1.156, rel=1e-3)
+    assert post.ripple_ua_per_mv(0.865e-3, 1.0) == pytest.approx(0.865, rel=1e-3)
+    with pytest.raises(MeasureError):
+        post.ripple_ua_per_mv(1.0e-3, 0.0)
+
+
+def _write_sweep(path, column, frequency, magnitude):
+    lines = [f"frequency {column}"] + [f"{f:.9e} {m:.9e}" for f, m in zip(frequency, magnitude)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_supply_bench_reads_the_ripple_at_the_peak(tmp_path, monkeypatch):
+    frequency = sweep()
+    signal = 0.8 * bandpass(frequency, 150e6, 1.0)
+    lines = ["frequency bp lp"] + [f"{f:.9e} {m:.9e} 1.0" for f, m in zip(frequency, signal)]
+    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
+    # supply path rising with frequency, 0.2 mA/V at 150 MHz
+    _write_sweep(tmp_path / "supply.txt", "bp", frequency, 0.2e-3 * frequency / 150e6)
+    (tmp_path / "run.log").write_text("probe iref 1.0e-05\n")
+    table = tmp_path / "iref.csv"
+    table.write_text("process,res,temp,vdd,iref_ua\ntt,typ,-40,1.8,10\ntt,typ,85,1.8,10\n")
+    monkeypatch.setattr(guard, "DESIGN_TABLE", table)
+    corner = post.Corner({"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_TEMP": "27",
+                          "SIGNOFF_VDD": "1.8"})
+    figures = post.bench_supply(tmp_path, corner)
+    assert figures["ripple_ua_per_mv"] == pytest.approx(0.25, rel=5e-3)
+
+    _write_sweep(tmp_path / "supply.txt", "bp", frequency[::2], 0.2e-3 * frequency[::2] / 150e6)
+    with pytest.raises(MeasureError):
+        post.bench_supply(tmp_path, corner)
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.bench_supply(tmp_path, corner)
+
+
 # wake-up
 
 def test_rising_edge_time():
