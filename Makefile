@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac function wake thd power pd startup supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table clean
+.PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table crossings clean
 
 all: netlists sizing typ
 
@@ -63,6 +63,23 @@ test: pytest signoff
 # doc/response.png from the last signoff run of signoff/viobiq.toml
 plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# each block's short benches once at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := ac function thd supply startup stack
+CROSSINGS := tt slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
+
+crossings: netlists $(STAMP)
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      [ $$corner != tt ] || [ $$bench = ac ] || continue; \
+	      flags="--samples 0"; [ $$bench != stack ] || flags="$$flags --schematic"; \
+	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
+	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	        cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	    done ) & \
+	done; wait
+	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
 
 # design values of the reference current for the benches' guard
 iref-table: netlists $(STAMP)

@@ -134,6 +134,31 @@ def bench_supply(folder, corner):
     return {"ripple_ua_per_mv": ripple_ua_per_mv(supply, gain)}
 
 
+def stack_margins(va, vb, saturation):
+    """Room of each half of the stack under A over its two saturation voltages, in mV."""
+    low = vb - saturation["M1"] - saturation["M1C"]
+    high = va - vb - saturation["M2"] - saturation["M2C"]
+    return 1e3 * low, 1e3 * high
+
+
+def bench_stack(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    names = {"M1": "sat_m1", "M1C": "sat_m1c", "M2": "sat_m2", "M2C": "sat_m2c"}
+    missing = [probe for probe in ("va", "vb", *names.values()) if probe not in probes]
+    if missing:
+        raise MeasureError(f"the deck printed no probe {', '.join(missing)}")
+    saturation = {device: probes[probe] for device, probe in names.items()}
+    low, high = stack_margins(probes["va"], probes["vb"], saturation)
+    figures = {"low_half_mv": low, "high_half_mv": high}
+    if "vx1" in probes and "vx2" in probes:
+        nodes = [0.0, probes["vx1"], probes["vb"], probes["vx2"], probes["va"]]
+        for index, device in enumerate(("M1", "M1C", "M2", "M2C")):
+            room = nodes[index + 1] - nodes[index] - saturation[device]
+            figures[f"{device.lower()}_mv"] = 1e3 * room
+    return figures
+
+
 def bench_power(folder, corner):
     wave = read_table(folder / "tran.txt", ["time", "ivdd", "iref"])
     stop = wave["time"][-1]
@@ -178,6 +203,7 @@ BENCHES = {
     "wake": bench_wake,
     "power": bench_power,
     "supply": bench_supply,
+    "stack": bench_stack,
     "pd": bench_pd,
     "startup": bench_startup,
 }

@@ -128,6 +128,18 @@ def test_supply_bench_reads_the_ripple_at_the_peak(tmp_path, monkeypatch):
         post.bench_supply(tmp_path, corner)
 
 
+# stack
+
+def test_stack_margins_split_at_node_b():
+    saturation = {"M1": 0.10, "M1C": 0.08, "M2": 0.12, "M2C": 0.09}
+    low, high = post.stack_margins(0.80, 0.35, saturation)
+    assert low == pytest.approx(170)
+    assert high == pytest.approx(240)
+    # a lower node B moves room from the lower half to the upper one
+    low, high = post.stack_margins(0.80, 0.25, saturation)
+    assert (low, high) == (pytest.approx(70), pytest.approx(340))
+
+
 # wake-up
 
 def test_rising_edge_time():
