@@ -77,6 +77,7 @@ crossings: netlists $(STAMP)
 	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
 	        > build/crossings/$$bench.$$corner.log 2>&1; \
 	        cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	        cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
 	    done ) & \
 	done; wait
 	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)

@@ -7,6 +7,8 @@ schematic netlists, outside CI. The f0 rows also run each crossing at -40, 27 an
 | Crossing | Transistors | R and C | VDD (V) | Temperature (C) |
 |---|---|---|---|---|
 | slow | ss | high | 1.62 | -40 |
+| tt_lowv | tt | typical | 1.62 | 27 |
+| tt_highv | tt | typical | 1.98 | 27 |
 | fast_hot_lowv | ff | low | 1.62 | 85 |
 | ff_highrc_cold_lowv | ff | high | 1.62 | -40 |
 | ff_highrc_cold_highv | ff | high | 1.98 | -40 |
@@ -24,7 +26,9 @@ The specification holds f0 within 0.8 to 1.2 of its typical value.
 | Crossing | Lowest f0 (MHz) | Highest f0 (MHz) | Lowest ratio | Highest ratio | Within |
 |---|---|---|---|---|---|
 | slow | 127.7 | 128.4 | 0.863 | 0.867 | yes |
-| fast_hot_lowv | 164.4 | 167.0 | 1.111 | 1.128 | yes |
+| tt_lowv | 142.7 | 144.8 | 0.964 | 0.979 | yes |
+| tt_highv | 150.0 | 150.5 | 1.013 | 1.017 | yes |
+| fast_hot_lowv | 164.4 | 167.0 | 1.111 | 1.129 | yes |
 | ff_highrc_cold_lowv | 126.8 | 130.8 | 0.857 | 0.884 | yes |
 | ff_highrc_cold_highv | 133.6 | 135.3 | 0.902 | 0.914 | yes |
 | ff_highrc_hot_lowv | 126.8 | 130.8 | 0.857 | 0.884 | yes |
@@ -33,6 +37,14 @@ The specification holds f0 within 0.8 to 1.2 of its typical value.
 | ss_lowrc_cold_highv | 167.4 | 172.8 | 1.131 | 1.167 | yes |
 | ss_lowrc_hot_lowv | 157.0 | 163.2 | 1.061 | 1.103 | yes |
 | ss_lowrc_hot_highv | 167.4 | 172.8 | 1.131 | 1.167 | yes |
+
+## f0 against VDD at tt and 27 C
+
+| VDD (V) | f0 (MHz) | Against 1.8 V |
+|---|---|---|
+| 1.62 | 144.53 | -2.34% |
+| 1.8 | 147.99 | +0.00% |
+| 1.98 | 150.46 | +1.67% |
 
 ## Rows at each crossing
 
@@ -51,6 +63,32 @@ The specification holds f0 within 0.8 to 1.2 of its typical value.
 | slow | stack_m1c | at least 40 | 15.548 | mV | missed on the schematic |
 | slow | stack_m2 | at least 40 | 115.51 | mV | met on the schematic |
 | slow | stack_m2c | at least 40 | 392.06 | mV | met on the schematic |
+| tt_lowv | q | at least 0.7, at most 1.3 | 0.97627 |  | met on the schematic |
+| tt_lowv | hf_peaking | at most -6 | -16.777 | dB | met on the schematic |
+| tt_lowv | function | at most 3 | 1.3034 | dB | met on the schematic |
+| tt_lowv | thd | at most -35 | -41.424 | dBc | met on the schematic |
+| tt_lowv | supply_ripple | at most 0.3 | 1.1229 | uA/mV | missed on the schematic |
+| tt_lowv | bias_startup | at least 1 | 9.8301 | uA | met on the schematic |
+| tt_lowv | startup_off | at most 1 | 7.9803e-07 | % | met on the schematic |
+| tt_lowv | stack_low_half | at least 80 | 153.66 | mV | met on the schematic |
+| tt_lowv | stack_high_half | at least 80 | 328.08 | mV | met on the schematic |
+| tt_lowv | stack_m1 | at least 40 | 126.48 | mV | met on the schematic |
+| tt_lowv | stack_m1c | at least 40 | 27.184 | mV | missed on the schematic |
+| tt_lowv | stack_m2 | at least 40 | 108.43 | mV | met on the schematic |
+| tt_lowv | stack_m2c | at least 40 | 219.66 | mV | met on the schematic |
+| tt_highv | q | at least 0.7, at most 1.3 | 0.97123 |  | met on the schematic |
+| tt_highv | hf_peaking | at most -6 | -16.451 | dB | met on the schematic |
+| tt_highv | function | at most 3 | 1.2333 | dB | met on the schematic |
+| tt_highv | thd | at most -35 | -42.103 | dBc | met on the schematic |
+| tt_highv | supply_ripple | at most 0.3 | 1.2047 | uA/mV | missed on the schematic |
+| tt_highv | bias_startup | at least 1 | 10.127 | uA | met on the schematic |
+| tt_highv | startup_off | at most 1 | 8.5836e-07 | % | met on the schematic |
+| tt_highv | stack_low_half | at least 80 | 171.41 | mV | met on the schematic |
+| tt_highv | stack_high_half | at least 80 | 308.31 | mV | met on the schematic |
+| tt_highv | stack_m1 | at least 40 | 137.67 | mV | met on the schematic |
+| tt_highv | stack_m1c | at least 40 | 33.738 | mV | missed on the schematic |
+| tt_highv | stack_m2 | at least 40 | 122.23 | mV | met on the schematic |
+| tt_highv | stack_m2c | at least 40 | 186.08 | mV | met on the schematic |
 | fast_hot_lowv | q | at least 0.7, at most 1.3 | 0.96624 |  | met on the schematic |
 | fast_hot_lowv | hf_peaking | at most -6 | -17.014 | dB | met on the schematic |
 | fast_hot_lowv | function | at most 3 | 1.4612 | dB | met on the schematic |
