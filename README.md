@@ -74,17 +74,21 @@ against -43) and the junction and wire share of C1 and C2 (10.2% against 10%).
 
 ## Building and testing
 
-The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the sign-off command of this design flow. Only a last line of
-`SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the
-pending list, `signoff/pending`, which also names every part of the specification not built yet.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with its `venv` module, and `signoff`, the sign-off command of this design flow. `make` creates its
+own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib and pytest)
+and puts it first on `PATH` for every step, so a new checkout needs nothing else. Only a last line
+of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every failing item is on
+the pending list, `signoff/pending`, which also names every part of the specification not built yet.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 
-`.ci/run` installs what the build uses and runs `make test`. Its last full run, on a clean clone with an empty HOME on 8 cores, took 1 min 36 s, of which the sign-off run took about 30 s.
+To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
+scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`.
 
 ## Repository
 
@@ -96,5 +100,6 @@ pending list, `signoff/pending`, which also names every part of the specificatio
 | `meas/` | the measurements that turn a bench's waveforms into figures |
 | `sizing/` | device sweeps, fits and the sizing of the core from its parasitic transfer function |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the crossing corners and the stack rows, which `make crossings` runs outside CI |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | the design review table and the design failures met so far |
