@@ -13,7 +13,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac function wake thd power pd startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table clean
+.PHONY: all netlists sweeps sizing schematics layout layout-png plots typ test pytest signoff \
+	iref-table clean
 
 all: netlists sizing typ
 
@@ -43,8 +44,26 @@ sizing: sweeps
 schematics: sizing
 	$(PYTHON) xschem/generate.py --sizes build/sizing/core_sizes.json
 
+# The drawn blocks follow the sizing output, so a re-size needs only this rerun
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/core.gds build/gds/outputs.gds
+
+layout: $(LAYOUTS)
+
+build/sizing/core_sizes.json:
+	$(MAKE) sizing
+
+build/gds/%.gds: layout/%.tcl layout/rows.tcl build/sizing/core_sizes.json build/netlist/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+layout-png: $(LAYOUTS)
+	klayout -zz -rd core=build/gds/core.gds -rd outputs=build/gds/outputs.gds \
+	  -rd out=doc/layout.png -r layout/picture.py
+
 # every bench once at the typical corner
-typ: netlists $(STAMP)
+typ: netlists layout $(STAMP)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/viobiq.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -52,7 +71,7 @@ typ: netlists $(STAMP)
 pytest: netlists sizing
 	$(PYTHON) -m pytest -q
 
-signoff: netlists $(STAMP)
+signoff: netlists layout $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
