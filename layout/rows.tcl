@@ -240,7 +240,7 @@ proc rows::generate {name} {
     set spot [expr {1000 + 100 * [incr generated]}]
     box values ${spot}um 0um ${spot}um 0um
     magic::gencell sky130::sky130_fd_pr__[dict get $entry model] $name \
-        w $finger l [dict get $entry l] nf $nf viagb 100
+        w $finger l [dict get $entry l] nf $nf viagb 100 topc 0
     set found [shapes [instance list celldef $name]]
     set all {}
     dict for {layer rects} $found {
@@ -277,22 +277,22 @@ proc rows::strap {x1 x2 y} {
     paint_box m2 $x1 [expr {$y - $strap / 2}] $x2 [expr {$y + $strap / 2}]
 }
 
-# Source and drain fingers: the outer ones (even) and the inner ones (odd). The odd group
-# leaves to the left on a strap in the upper half, the even group to the right in the lower
-# half.
+# Source and drain fingers: the outer ones (even) and the inner ones (odd). Both straps sit
+# low in the fingers, to keep the jumpers short. The lower strap leaves to the right and the
+# upper one to the left, so the straps of two neighbours in a gap never meet. A quiet net
+# takes the lower strap.
 proc rows::wire_device {name x0 y0} {
     variable devices
-    variable gap
+    variable quiet
     set entry [dict get $devices $name]
     set nets [dict get $entry nets]
-    set w [expr {[dict get $entry w] / [dict get $entry nf]}]
     lassign [dict get $entry extent] exlo eylo exhi eyhi
     set left [expr {$x0 + $exlo - 0.5}]
     set right [expr {$x0 + $exhi + 0.5}]
 
     # source and drain straps
-    set upper [grid_point [expr {$y0 + max($w / 4.0, 0.25)}]]
-    set lower [grid_point [expr {$y0 - max($w / 4.0, 0.25)}]]
+    set lower [grid_point [expr {$y0 + [lindex [dict get $entry stripes] 0 1] + 0.18}]]
+    set upper [expr {$lower + 0.5}]
     set index 0
     set odd {}
     set even {}
@@ -301,7 +301,11 @@ proc rows::wire_device {name x0 y0} {
         if {$index % 2} {lappend odd $x} else {lappend even $x}
         incr index
     }
-    foreach {group y jx} [list $odd $upper $left $even $lower $right] {
+    set groups [list [dict get $nets D] $odd [dict get $nets S] $even]
+    if {[dict get $nets D] in $quiet} {
+        set groups [list [dict get $nets S] $even [dict get $nets D] $odd]
+    }
+    foreach {net group} $groups y [list $upper $lower] jx [list $left $right] {
         foreach x $group {
             paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
             via1 $x $y
@@ -309,11 +313,11 @@ proc rows::wire_device {name x0 y0} {
         set xs [concat $group $jx]
         strap [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
         via2 $jx $y
+        jumper $net $jx $y
     }
-    jumper [dict get $nets D] $left $upper
-    jumper [dict get $nets S] $right $lower
 
-    # gate straps over the poly contacts, top and (for interleaved contacts) bottom
+    # Gate straps over the poly contacts: the bottom row, and the top row too where the kit
+    # interleaves them on short fingers
     set top {}
     set bottom {}
     foreach pad [dict get $entry pads] {
@@ -342,7 +346,7 @@ proc rows::wire_device {name x0 y0} {
         strap [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
         via2 $gx $y
     }
-    jumper [dict get $nets G] $gx $top_y
+    jumper [dict get $nets G] $gx [expr {$top ne {} ? $top_y : $bottom_y}]
 }
 
 # Devices of one body net in a row form a run, whose rings share a met1 rail. The rail
