@@ -24,10 +24,8 @@ namespace eval rows {
 
     variable devices [dict create]
     variable generated 0
-    variable rows {}
     variable jumpers {}
     variable tracks [dict create]
-    variable ports {}
     variable scratch build/layout
 }
 
@@ -260,10 +258,12 @@ proc rows::generate {name} {
 
 # placement and wiring of one row
 
-proc rows::move_device {name dx dy} {
+# The cell's box is the bound of its paint, so its corner goes where that bound's corner falls
+proc rows::move_device {name x0 y0} {
+    variable devices
+    lassign [dict get $devices $name extent] exlo eylo
     select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [grid_point [expr {$dx - ($x2 - $x1) / 2.0}]] [grid_point [expr {$dy - ($y2 - $y1) / 2.0}]]
+    move to [grid_point [expr {$x0 + $exlo}]] [grid_point [expr {$y0 + $eylo}]]
     select clear
 }
 
@@ -355,7 +355,6 @@ proc rows::place_row {names y_top} {
     variable devices
     variable gap
     variable margin_end
-    variable rows
     foreach name $names {
         if {![dict exists $devices $name extent]} {generate $name}
     }
@@ -397,7 +396,6 @@ proc rows::place_row {names y_top} {
         via2 $bx $rail_y
         jumper $body $bx $rail_y
     }
-    lappend rows $names
     return [expr {min($low, $rail_y - 0.2)}]
 }
 
@@ -514,8 +512,7 @@ proc rows::write {cell} {
     gds write build/gds/$cell.gds
 }
 
-# The body runs in its own scope, because the kit's generators read globals such as y.
-# A script that fails must stop make, so errors leave Magic with status 1.
+# A script that fails must stop make, so an error leaves Magic with status 1.
 proc rows::run {body} {
     if {[catch {apply [list {} $body]}]} {
         puts stderr $::errorInfo

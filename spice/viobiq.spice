@@ -19,7 +19,4 @@ cwvpb VPB VSS 8f
 cwvg2 VG2 VSS 8f
 cwvc1 VC1 VSS 8f
 cwvc2 VC2 VSS 8f
-* core to outputs, 40 um each, on the filter nodes
-cwin IN VSS 4f
-cwna NA VSS 4f
 .ends viobiq
