@@ -16,11 +16,12 @@ namespace eval rows {
 
     # node A: first in its channel, nearest the row, with a free track on each side
     variable quiet {NA}
-    variable margin_end
 
-    # NA and IN meet the outputs at these columns on the shared edge
-    variable column [dict create IN {1.0 1.0} NA {3.8 0.6}]
-    variable next_column 5.6
+    # The margin holds ten columns for other nets, then IN and NA nearest the rows. Both
+    # cells share this plan, so IN and NA meet the outputs on the shared edge.
+    variable next_column 0.8
+    variable column [dict create IN {11.2 1.0} NA {13.7 0.6}]
+    variable margin_end 14.6
 
     variable devices [dict create]
     variable generated 0
@@ -105,18 +106,6 @@ proc rows::read_netlist {path cell sizes} {
     dict for {name size} $sizes {
         if {![dict exists $devices $name]} {error "$name of the sizing is not in $path"}
     }
-
-    # room in the margin for a column on every net
-    variable column
-    variable next_column
-    variable margin_end
-    set nets {}
-    dict for {name entry} $devices {
-        dict for {terminal net} [dict get $entry nets] {
-            if {![dict exists $column $net]} {lappend nets $net}
-        }
-    }
-    set margin_end [expr {$next_column + [llength [lsort -unique $nets]] * 1.0}]
 }
 
 proc rows::instances {device} {
@@ -278,9 +267,9 @@ proc rows::strap {x1 x2 y} {
 }
 
 # Source and drain fingers: the outer ones (even) and the inner ones (odd). Both straps sit
-# low in the fingers, to keep the jumpers short. The lower strap leaves to the right and the
-# upper one to the left, so the straps of two neighbours in a gap never meet. A quiet net
-# takes the lower strap.
+# low in the fingers, to keep the jumpers short, and leave on opposite sides. Two
+# neighbours' straps in a gap stop 0.4 um apart whichever side they take. A quiet net takes
+# the lower strap and leaves towards the margin.
 proc rows::wire_device {name x0 y0} {
     variable devices
     variable quiet
@@ -302,10 +291,12 @@ proc rows::wire_device {name x0 y0} {
         incr index
     }
     set groups [list [dict get $nets D] $odd [dict get $nets S] $even]
+    set sides [list $left $right]
     if {[dict get $nets D] in $quiet} {
         set groups [list [dict get $nets S] $even [dict get $nets D] $odd]
     }
-    foreach {net group} $groups y [list $upper $lower] jx [list $left $right] {
+    if {[lindex $groups 2] in $quiet} {set sides [list $right $left]}
+    foreach {net group} $groups y [list $upper $lower] jx $sides {
         foreach x $group {
             paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
             via1 $x $y
@@ -495,7 +486,9 @@ proc rows::finish {order edge_nets edge_y} {
     foreach net $order {
         if {![dict exists $tracks $net]} {error "port $net has no track"}
     }
-    if {$next_column > $margin_end} {error "margin too narrow for its columns"}
+    if {$next_column > [lindex [dict get $column IN] 0] - 1.0} {
+        error "more than ten nets need a margin column"
+    }
 }
 
 proc rows::begin {cell} {
