@@ -431,10 +431,8 @@ proc rows::channel {y_top} {
 # Tracks reach left to their net's margin column, or to the cell's edge for a port.
 proc rows::finish {order edge_nets edge_y} {
     variable tracks
-    variable margin_end
     variable column
     variable next_column
-    variable jumper
     set ports {}
     foreach net $order {
         if {$net ni $edge_nets} {lappend ports $net}
