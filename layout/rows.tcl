@@ -20,8 +20,8 @@ namespace eval rows {
     # The margin holds ten columns for other nets, then IN and NA nearest the rows. Both
     # cells share this plan, so IN and NA meet the outputs on the shared edge.
     variable next_column 0.8
-    variable column [dict create IN {11.2 1.0} NA {13.7 0.6}]
-    variable margin_end 14.6
+    variable column [dict create IN {11.7 2.0} NA {14.2 0.6}]
+    variable margin_end 15.1
 
     variable devices [dict create]
     variable generated 0
@@ -484,7 +484,8 @@ proc rows::finish {order edge_nets edge_y} {
     foreach net $order {
         if {![dict exists $tracks $net]} {error "port $net has no track"}
     }
-    if {$next_column > [lindex [dict get $column IN] 0] - 1.0} {
+    lassign [dict get $column IN] cx cw
+    if {$next_column - 0.7 > $cx - $cw / 2 - 0.3} {
         error "more than ten nets need a margin column"
     }
 }
