@@ -4,7 +4,7 @@ vdd VDD 0 {vdd}
 venb ENB 0 0
 xdut VDD 0 ENB IN NA VPB VG2 VC1 VC2 core
 
-* gate lines at their typical levels; VPB from a copy of the mirror's diode
+* gate lines at the sizing's levels for tt; VPB from a copy of the mirror's diode
 ipb VPB 0 10u
 xpb VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 + nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1

@@ -3,7 +3,7 @@
 vdd VDD 0 {vdd}
 xdut 0 IN NA VG2 VC1 VC2 BP LP outputs
 
-* gate lines and filter nodes at their typical levels
+* gate lines and filter nodes at the sizing's levels for tt
 vg2 VG2 0 1.232
 vc1 VC1 0 1.017
 vc2 VC2 0 1.308

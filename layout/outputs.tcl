@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] rows.tcl]
 rows::run {
     rows::begin outputs
 
-    # The BP copy returns its current along this track, so it is wide to keep its units'
-    # sources within 0.1 mV of each other.
+    # the BP copy's current returns along this track
     dict set rows::track_width IN 2.0
     set sizes [rows::read_sizes build/sizing/core_sizes.json outputs]
     rows::read_netlist build/netlist/outputs.spice outputs $sizes
