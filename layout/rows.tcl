@@ -226,8 +226,14 @@ proc rows::generate {name} {
     variable generated
     set spot [expr {1000 + 100 * [incr generated]}]
     box values ${spot}um 0um ${spot}um 0um
+    # A quiet net's fingers keep only their local interconnect, which couples less to the
+    # fingers beside them than met1 does. The kit calls the even fingers drains.
+    variable quiet
+    set bare {}
+    if {[dict get $entry nets D] in $quiet} {lappend bare viasrc 0}
+    if {[dict get $entry nets S] in $quiet} {lappend bare viadrn 0}
     magic::gencell sky130::sky130_fd_pr__[dict get $entry model] $name \
-        w $finger l [dict get $entry l] nf $nf viagb 100 topc 0
+        w $finger l [dict get $entry l] nf $nf viagb 100 topc 0 {*}$bare
     set found [shapes [instance list celldef $name]]
     set all {}
     dict for {layer rects} $found {
@@ -298,6 +304,7 @@ proc rows::wire_device {name x0 y0} {
     if {[lindex $groups 2] in $quiet} {set sides [list $right $left]}
     foreach {net group} $groups y [list $upper $lower] jx $sides {
         foreach x $group {
+            if {$net in $quiet} {via viali 0.085 $x $y}
             paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
             via1 $x $y
         }
