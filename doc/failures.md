@@ -61,14 +61,16 @@ simulations of the sizes that it returned.
 
 ## Layout
 
-Figures in this section come from `signoff extract` of the drawn blocks and from
-`signoff sim signoff/viobiq.toml ac --corner tt`, which simulates the extracted core and outputs
-with the other two leaves as schematics.
+Figures in this section come from `signoff extract` of the drawn blocks, from
+`signoff sim signoff/core.toml cap --corner tt` and from
+`signoff sim signoff/viobiq.toml ac --corner tt`, all on the extracted core and outputs with the
+other two leaves as schematics. The devices' own share of node A comes from scratch Magic
+extractions of single generated devices, which the project does not keep.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Three of the four LP copy units had open drains in LVS | Each edge of a via was snapped to the 5 nm grid on its own, so a 0.26 um via1 could shrink to 0.255 um, and Magic draws no cut in a via that small | The via's centre is snapped first and its fixed size added around it |
 | Magic refused a unit ("Can't place a cell on an exact copy of itself") | The kit's generator placed two units of equal size at one spot before either was moved | Each unit is generated at a spot of its own |
 | Units landed off their row | `move by` with micron values moved the selection in y alone | Units are placed with `move to` at the corner of their paint |
-| f0 of 129.4 MHz at tt in the first cut | 68 fF of wiring on node A in the core, 16 fF of it to node B from NA's and IN's margin columns 0.3 um apart, and 16 fF in the outputs, against the 5 fF that the sizing assumes | NA's column stands 1.2 um clear of IN's and next to the rows, NA's track comes first in each channel with a free track beside it, A's devices fill the first two rows, gates are strapped from their bottom contacts, A's straps sit low in the fingers, and A's drain fingers keep only their local interconnect. A then carries 33.4 fF in the core and 13.0 fF in the outputs, and f0 is 133.3 MHz |
-| f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), as Magic extracts each device drawn alone, and the sizing counts neither that nor the wiring | Open. The sizing must carry the extracted loads (node A 46 fF, node B 130 fF, both cells together) in place of its 5 fF and 10 fF estimates |
+| f0 of 129.4 MHz at tt in the first cut | 68 fF of extracted capacitance on node A in the core, 16 fF of it to node B from NA's and IN's margin columns 0.3 um apart, and 16 fF in the outputs, against the 5 fF that the sizing assumes | NA's column stands 1.2 um clear of IN's and next to the rows, NA's track comes first in each channel with a free track beside it, A's devices fill the first two rows, gates are strapped from their bottom contacts, A's straps sit low in the fingers, and A's drain fingers keep only their local interconnect. A then carries 33.4 fF in the core and 13.0 fF in the outputs, and f0 is 133.3 MHz |
+| f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), and the sizing counts neither that nor the wiring | Open. The sizing must carry the extracted loads (node A 46 fF, node B 130 fF, both cells together) in place of its 5 fF and 10 fF estimates |
