@@ -1,5 +1,4 @@
 # doc/layout.png: the core and the outputs side by side, from their GDS
-# Run as: klayout -zz -rd core=... -rd outputs=... -rd out=... -r layout/picture.py
 import os
 
 import pya
@@ -8,7 +7,8 @@ WIDTH = 1000
 HEIGHT = 560
 SPACE = 10.0
 
-paths = {"core": core, "outputs": outputs}  # noqa: F821 (set by klayout -rd)
+# core, outputs and out come from klayout's -rd options
+paths = {"core": core, "outputs": outputs}  # noqa: F821
 for path in paths.values():
     if not os.path.exists(path):
         raise SystemExit(f"{path} missing")
