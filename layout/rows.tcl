@@ -286,7 +286,9 @@ proc rows::wire_device {name x0 y0} {
     set right [expr {$x0 + $exhi + 0.5}]
 
     # source and drain straps
-    set lower [grid_point [expr {$y0 + [lindex [dict get $entry stripes] 0 1] + 0.18}]]
+    lassign [lindex [dict get $entry stripes] 0] sx1 sy1 sx2 sy2
+    if {$sy2 - $sy1 < 0.84} {error "$name: its fingers are too narrow for two straps"}
+    set lower [grid_point [expr {$y0 + $sy1 + 0.18}]]
     set upper [expr {$lower + 0.5}]
     set index 0
     set odd {}
