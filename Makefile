@@ -87,7 +87,7 @@ plots: $(STAMP)
 CROSSING_BENCHES := ac function thd supply startup stack
 CROSSINGS := tt slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
 
-crossings: netlists $(STAMP)
+crossings: netlists layout $(STAMP)
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSINGS); do \
