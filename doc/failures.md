@@ -51,13 +51,13 @@ simulations of the sizes that it returned.
 | Wake-up of 450 to 760 ns | A pull-up gated by NG fed channel charge into NG | Rejected, the pull-up's gates are on VSS |
 | Ringing of a source follower added on PG | A local loop once the pfets were enlarged | Not adopted |
 | "Pclm is not positive" in the pull-up at ss, hidden by the sign-off runs' `ng_nomodcheck` | pfet W = 0.42 um, L = 20 um lies outside the model's valid range at ss | The pull-up units at W = 0.55 um, valid at every corner with the model check on |
-| f0 moved 4.0% at tt and 5.2% at slow from 1.62 to 1.98 V, with the reference current moving 3.0 to 3.6% | The K side's drains sit on PG, which follows VDD, so their VDS swung by the full 0.36 V (2.45 of the 2.97% at tt). The VPB line's nfet sink in the mirror adds most of the rest | MKC cascodes the K side. The reference current now moves 0.6 to 1.0% and f0 2.4 to 3.2% at the three corners |
+| f0 moved 4.0% at tt and 5.2% at slow from 1.62 to 1.98 V, with the reference current moving 3.0 to 3.6% | The K side's drains sit on PG, which follows VDD, so their VDS swung by the full 0.36 V (2.45 of the 2.97% at tt). The VPB line's nfet sink in the mirror adds most of the rest | MKC cascodes the K side. The reference current now moves 0.7 to 0.8% and f0 2.5 to 3.3% at tt, slow and fast |
 | No room for a cascode under PG at slow | The `pfet_01v8` mirror needs a VSG of 1.28 V at ss and -40 C, which left PG at 0.28 V for the K side, its cascode and V(RS) | The mirror is `pfet_01v8_lvt`, which lifts PG to 0.58 V at slow |
 | The reference current still moved 3% with the K side cascoded | An L = 2 um `pfet_01v8_lvt` has several times the output conductance of the plain pfet, and MP1's VSD follows VDD | MP1, MP2 and MP3 at 30/6 um with 17 kohm of degeneration (0.7% at tt) |
 | MK within 10 mV of triode with MKC's gate on NG | A low-Vt cascode on NG still needs about 0.55 V of VGS with body effect, which left MK's drain near V(RS) | RL lifts MKC's gate (NGT) by about V(RS) above NG, and MKC is 40/1 um, which keeps MK 90 mV out of triode at 1.62 V |
 | A pfet cascode on MP1 and MP3, gated from VBP, in triode at ss with low R, 85 C and 1.62 V | NG, NGT's lift, the degeneration drop and two lvt pfets in strong inversion exceed 1.62 V when hot | Not adopted. The long mirror devices carry the rest |
 | A pfet cascode on MP1 gated from PG held the reference at 45 nA at the operating point | The cascode's gate follows PG, so with PG high the MP1 branch stays off whatever the kick does | Rejected |
-| The reference overshot to 20 uA after EN rose and took 1.5 us to settle, which also raised the power figure to 730 uW | 80/8 um mirror units put about 15 pF on PG behind the 22 kohm that the degenerated diode presents | 30/6 um units, which settle within 0.7 us (343 ns wake-up at slow) |
+| The reference overshot to 20 uA after EN rose and took 1.5 us to settle, which also raised the power figure to 730 uW | Three 80/8 um mirror units hang 1900 um2 of gate on PG, which the degenerated diode charges slowly | 30/6 um units, which settle within 0.7 us (343 ns wake-up at slow) |
 | The reference current fell by about 30% with the nfet units widened to 20/4 um | The pair's VGS difference depends on W/L in moderate inversion | W and L scaled together (14/5.6 um), and the source strips trimmed from 15.09 to 14.91 um to restore 10.0 uA at tt |
 | MKC in triode at ss with low R and 85 C with 25 kohm of degeneration | Each extra 0.1 V of drop in RS1 to RS3 comes straight off PG | The degeneration kept at 17 kohm (L = 72 um) |
 | An nfet cascode on MN3 had no room at 1.62 V | VBP sits one pfet VSG below VDD, 0.34 V at slow | Not adopted. MN3 carries 8% of the remaining supply dependence of f0 |
