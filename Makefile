@@ -83,22 +83,24 @@ test: pytest signoff
 plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# each block's short benches once at the crossings of the specification's ranges, outside CI
+# each block's short benches once at the crossings of the specification's ranges, outside CI.
+# The runs go one at a time, because simultaneous runs share the drawn blocks' extraction.
 CROSSING_BENCHES := ac function thd supply startup stack
 CROSSINGS := tt slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
 
 crossings: netlists layout $(STAMP)
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSINGS); do \
-	      [ $$corner != tt ] || [ $$bench = ac ] || continue; \
-	      flags="--samples 0"; [ $$bench != stack ] || flags="$$flags --schematic"; \
-	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
-	        > build/crossings/$$bench.$$corner.log 2>&1; \
-	        cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
-	        cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
-	    done ) & \
-	done; wait
+	  for corner in $(CROSSINGS); do \
+	    [ $$corner != tt ] || [ $$bench = ac ] || continue; \
+	    flags="--samples 0"; [ $$bench != stack ] || flags="$$flags --schematic"; \
+	    echo "$$bench $$corner"; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	    cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
+	  done; \
+	done
 	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
 
 # design values of the reference current for the benches' guard
