@@ -10,10 +10,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac function wake thd power pd startup
+BENCHES := ac function wake thd power pd startup supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sweeps sizing schematics plots typ test pytest signoff iref-table clean
+.PHONY: all netlists sweeps sizing schematics layout layout-png plots typ test pytest signoff \
+	iref-table crossings clean
 
 all: netlists sizing typ
 
@@ -43,8 +44,26 @@ sizing: sweeps
 schematics: sizing
 	$(PYTHON) xschem/generate.py --sizes build/sizing/core_sizes.json
 
+# The drawn blocks follow the sizing output, so a re-size needs only this rerun
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/core.gds build/gds/outputs.gds
+
+layout: $(LAYOUTS)
+
+build/sizing/core_sizes.json:
+	$(MAKE) sizing
+
+build/gds/%.gds: layout/%.tcl layout/rows.tcl build/sizing/core_sizes.json build/netlist/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+layout-png: $(LAYOUTS)
+	klayout -zz -rd core=build/gds/core.gds -rd outputs=build/gds/outputs.gds \
+	  -rd out=doc/layout.png -r layout/picture.py
+
 # every bench once at the typical corner
-typ: netlists $(STAMP)
+typ: netlists layout $(STAMP)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/viobiq.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -52,7 +71,7 @@ typ: netlists $(STAMP)
 pytest: netlists sizing
 	$(PYTHON) -m pytest -q
 
-signoff: netlists $(STAMP)
+signoff: netlists layout $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -63,6 +82,26 @@ test: pytest signoff
 # doc/response.png from the last signoff run of signoff/viobiq.toml
 plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# each block's short benches once at the crossings of the specification's ranges, outside CI.
+# The runs go one at a time, because simultaneous runs share the drawn blocks' extraction.
+CROSSING_BENCHES := ac function thd supply startup stack
+CROSSINGS := tt slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
+
+crossings: netlists layout $(STAMP)
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    [ $$corner != tt ] || [ $$bench = ac ] || continue; \
+	    flags="--samples 0"; [ $$bench != stack ] || flags="$$flags --schematic"; \
+	    echo "$$bench $$corner"; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	    cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
+	  done; \
+	done
+	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
 
 # design values of the reference current for the benches' guard
 iref-table: netlists $(STAMP)
