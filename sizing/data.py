@@ -37,9 +37,17 @@ def read_sweep(folder, device, corner):
     return read_table(sweep_csv(folder, device, corner), COLUMNS)
 
 
-def read_resistance(folder, corner):
+def read_resistor(folder, corner):
+    """Contact heads (ohms, both ends) and body sheet resistance (ohms per square) of a strip."""
     table = read_table(res_csv(folder, corner), RES_COLUMNS)
-    return float(table["r"][0]) * float(table["w"][0]) / float(table["l"][0])
+    if len(table["l"]) < 2 or np.ptp(table["l"]) <= 0:
+        raise SizingError(f"{res_csv(folder, corner)}: needs strips of two lengths")
+    slope, heads = np.polyfit(table["l"], table["r"], 1)
+    return float(heads), float(slope * table["w"][0])
+
+
+def read_resistance(folder, corner):
+    return read_resistor(folder, corner)[1]
 
 
 def read_caps(folder, corner):

@@ -9,7 +9,7 @@ from scipy.optimize import brentq, fsolve, linprog, minimize_scalar
 from . import SizingError
 from .biquad import (GROUND, Network, SmallSignalMos, f0_ideal, load_current, measure_bandpass,
                      node_b_conductance, q_ideal)
-from .data import read_resistance
+from .data import read_resistor
 from .fit import load_caps, load_fit
 from .kit import CORNERS
 
@@ -86,7 +86,12 @@ class Core:
         return load_caps(self.sweeps, CORNERS[corner].sweep_set)
 
     def resistance(self, corner):
-        return read_resistance(self.sweeps, CORNERS[corner].sweep_set)
+        """Sheet resistance of a res_high_po strip's body."""
+        return read_resistor(self.sweeps, CORNERS[corner].sweep_set)[1]
+
+    def line_resistance(self, corner, length):
+        heads, sheet = read_resistor(self.sweeps, CORNERS[corner].sweep_set)
+        return heads + sheet * length / self.design["reference"]["resistor_width"]
 
     # corner currents from the beta multiplier
 
@@ -191,7 +196,7 @@ class Core:
         return self.resistance(corner) / self.resistance("tt")
 
     def sheet_resistance(self):
-        """Ohms per um of length of a 0.35 um res_high_po strip at tt."""
+        """Ohms per um of length of a 0.35 um res_high_po strip's body at tt."""
         return self.resistance("tt") / self.design["reference"]["resistor_width"]
 
     def mirror_currents(self, sizes, corner, scale, vdd, nodes):
@@ -231,7 +236,7 @@ class Core:
         line current is solved on the source's own curve rather than taken as its nominal value.
         """
         suffix = LINE_NAMES[name]
-        resistance = sizes["R" + suffix].l * self.sheet_resistance() * self.resistance_ratio(corner)
+        resistance = self.line_resistance(corner, sizes["R" + suffix].l)
         replica = sizes["MR" + suffix]
         source = sizes["MS" + suffix]
         fit = self.fit(replica.model, corner)
@@ -453,8 +458,10 @@ class Core:
             width = grid(device.total_w * line["current"] / op.current)
             sizes["MR" + suffix] = Size(device.model, width, device.l)
             sizes["MS" + suffix] = fingered("pfet_01v8", line["current"] / density, 2.0)
+            heads = self.line_resistance("tt", 0.0)
             sizes["R" + suffix] = Size(RESISTOR, self.design["reference"]["resistor_width"],
-                                       grid(nodes[line["node"]] / line["current"] / sheet))
+                                       grid((nodes[line["node"]] / line["current"] - heads)
+                                            / sheet))
             if "decoupling_units" in line:
                 sizes["CC" + suffix[-1]] = Size("nfet_01v8", line["decoupling_w"],
                                                 line["decoupling_l"], line["decoupling_units"])
@@ -481,7 +488,7 @@ class Core:
 
     def solve_caps(self, sizes, point):
         targets = self.design["targets"]
-        f0_target, q_target = targets["f0"] / targets["schematic_f0_ratio"], targets["q"]
+        f0_target, q_target = targets["f0"] / targets["extracted_f0_ratio"], targets["q"]
         cg = self.vg2_capacitance(point, f0_target)
 
         def error(x):
@@ -519,29 +526,30 @@ class Core:
             sizes[name] = Size(size.model, w, size.l, size.units, nf)
 
     def place_lines(self, sizes, rounds=6, step=0.06):
-        """Line resistors that maximise the smallest stack margin over every corner and crossing.
+        """Line resistors that maximise the smallest VDS - VDSsat of the four stacked devices
+        over every corner and crossing, with each half held to its own rule.
 
-        The margins are VDS - VDSsat of the four stacked devices and each half's room beyond its
-        own rule. X1, B and X2 move at tt, each corner follows in proportion to its line current
-        times R, and a small linear program picks the move. VG2, VC1 and VC2 keep the line
-        headroom at slow.
+        X1, B and X2 move at tt, each corner follows in proportion to its line current times R,
+        and a small linear program picks the move. VG2, VC1 and VC2 keep the line headroom at
+        slow.
         """
         sheet = self.sheet_resistance()
         targets = self.design["targets"]
-        need = targets["stack_half_margin"]
+        need = targets["stack_half_margin"] + targets["stack_half_allowance"]
         for _ in range(rounds):
             points = [self.operating_point(sizes, corner) for corner in ALL_CORNERS]
 
-            # variables dX1, dB, dX2, t: maximise t with every margin at least t
+            # variables dX1, dB, dX2, t: maximise t with every device margin at least t
             rows, bounds = [], []
             for point in points:
                 follow = point["scale"] * self.resistance_ratio(point["corner"])
                 sat, halves = point["saturation"], point["halves"]
-                for gradient, value in (((1, 0, 0), sat["M1"]), ((-1, 1, 0), sat["M1C"]),
-                                        ((0, -1, 1), sat["M2"]), ((0, 0, -1), sat["M2C"]),
-                                        ((0, 1, 0), halves["lower"] - need),
-                                        ((0, -1, 0), halves["upper"] - need)):
-                    rows.append([-follow * g for g in gradient] + [1.0])
+                for gradient, value, weight in (
+                        ((1, 0, 0), sat["M1"], 1.0), ((-1, 1, 0), sat["M1C"], 1.0),
+                        ((0, -1, 1), sat["M2"], 1.0), ((0, 0, -1), sat["M2C"], 1.0),
+                        ((0, 1, 0), halves["lower"] - need, 0.0),
+                        ((0, -1, 0), halves["upper"] - need, 0.0)):
+                    rows.append([-follow * g for g in gradient] + [weight])
                     bounds.append(value)
             rooms = {self.design["lines"][name]["node"]: self.line_room(points, name,
                                                                         targets["line_headroom"])
@@ -769,8 +777,8 @@ def check_rows(core, results):
     targets = core.design["targets"]
     by_corner = {r["corner"]: r for r in results}
     tt = by_corner["tt"]
-    expected = tt["f0"] * targets["schematic_f0_ratio"]
-    rows = [("f0 at tt within 4% of target, as the schematic will run",
+    expected = tt["f0"] * targets["extracted_f0_ratio"]
+    rows = [("f0 at tt within 4% of target, as the extracted layout will run",
              abs(expected / targets["f0"] - 1) <= 0.04,
              f"{expected / 1e6:.1f} MHz ({tt['f0'] / 1e6:.1f} MHz in the model)")]
     spread = [r["f0"] / tt["f0"] - 1 for r in results if r["corner"] not in CROSSINGS]

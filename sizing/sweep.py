@@ -12,7 +12,8 @@ from .kit import CORNERS, SPICEINIT, SWEEP_SETS, model_header
 W_REF = 10.0
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 1.8, 0.025
 VDS_VALUES = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
-RES_LENGTH = 20.0
+# two lengths, to split the contact heads from the body of the strip
+RES_LENGTHS = (20.0, 80.0)
 RES_CURRENT = 10e-6
 MAX_JOBS = 4
 
@@ -58,10 +59,13 @@ DEVICES = {
 
 
 def junction(w):
-    """Drain and source areas of a single-finger device, as the kit's symbols give them."""
+    """Drain and source areas and contact squares of a single finger, as the kit's symbols
+    give them."""
     area = w * 0.29
     perimeter = 2 * (w + 0.29)
-    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+    squares = 0.29 / w
+    return (f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} "
+            f"nrd={squares:.4g} nrs={squares:.4g}")
 
 
 def instance_path(index, device):
@@ -75,10 +79,11 @@ def make_deck(device, corner, raw_name):
     for i, (length, width) in enumerate(device.instances):
         lines.append(f"x{i} d g 0 b sky130_fd_pr__{device.name} l={length:g} w={width:g} nf=1 "
                      + junction(width))
-    lines += [f"ir 0 rtop dc {RES_CURRENT:g}",
-              f"xr rtop 0 0 sky130_fd_pr__res_high_po_0p35 l={RES_LENGTH:g}"]
+    for i, length in enumerate(RES_LENGTHS):
+        lines += [f"ir{i} 0 rtop{i} dc {RES_CURRENT:g}",
+                  f"xr{i} rtop{i} 0 0 sky130_fd_pr__res_high_po_0p35 l={length:g}"]
 
-    saves = ["v(d)", "v(b)", "v(rtop)"]
+    saves = ["v(d)", "v(b)"] + [f"v(rtop{i})" for i in range(len(RES_LENGTHS))]
     for i in range(len(device.instances)):
         saves += [f"{instance_path(i, device)}[{q}]" for q in SAVED]
     lines += [".control", "set num_threads=1", "set filetype=binary", "set appendwrite"]
@@ -150,12 +155,13 @@ def clean_name(name):
 def raw_to_tables(device, plots):
     sign = device.polarity
     rows = []
-    resistance = []
+    resistance = {length: [] for length in RES_LENGTHS}
     for plot in plots:
         vgs = sign * plot["v(v-sweep)"]
         vds = sign * plot["v(d)"] + 0.0
         vsb = -sign * plot["v(b)"] + 0.0
-        resistance.append(plot["v(rtop)"])
+        for i, length in enumerate(RES_LENGTHS):
+            resistance[length].append(plot[f"v(rtop{i})"])
         for i, (length, width) in enumerate(device.instances):
             base = instance_path(i, device)
             raw = {q: plot[f"{base}[{q}]"] for q in SAVED}
@@ -170,9 +176,11 @@ def raw_to_tables(device, plots):
             ])
             rows.append(block)
     table = np.vstack(rows)
-    voltage = float(np.median(np.concatenate(resistance)))
-    res_row = np.array([[RES_LENGTH, 0.35, RES_CURRENT, voltage, voltage / RES_CURRENT]])
-    return table, res_row
+    res_rows = []
+    for length, voltages in resistance.items():
+        voltage = float(np.median(np.concatenate(voltages)))
+        res_rows.append([length, 0.35, RES_CURRENT, voltage, voltage / RES_CURRENT])
+    return table, np.array(res_rows)
 
 
 # Capacitor devices: the gate on the node, drain, source and body (or well) on VSS. An nfet

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from sizing import SizingError
-from sizing.data import read_sweep, read_table
+from sizing.data import read_resistor, read_sweep, read_table
 from sizing.sweep import COLUMNS, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -49,3 +49,18 @@ def test_truncated_raw_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(SizingError, match="missing"):
         read_raw(tmp_path / "none.raw")
+
+
+def test_resistor_heads_split_from_the_body(tmp_path):
+    # 20 um reads 21 kohm and 80 um reads 81 kohm: 1 kohm of heads, 1 kohm/um, or 350 ohm/sq
+    (tmp_path / "res_high_po_0p35_tt.csv").write_text(
+        "l,w,i,v,r\n20,0.35,1e-05,0.21,21000\n80,0.35,1e-05,0.81,81000\n")
+    heads, sheet = read_resistor(tmp_path, "tt")
+    assert heads == pytest.approx(1000.0)
+    assert sheet == pytest.approx(350.0)
+
+
+def test_resistor_of_one_length_fails(tmp_path):
+    (tmp_path / "res_high_po_0p35_tt.csv").write_text("l,w,i,v,r\n20,0.35,1e-05,0.21,21000\n")
+    with pytest.raises(SizingError, match="two lengths"):
+        read_resistor(tmp_path, "tt")
