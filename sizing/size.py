@@ -563,9 +563,10 @@ class Core:
 
             # X1 moves M1 and M1C only, so it splits the lower half evenly between them
             follows = [p["scale"] * self.resistance_ratio(p["corner"]) for p in points]
+            m1_error = targets["stack_m1_allowance"]
 
             def lower_pair(move):
-                return min(min(p["saturation"]["M1"] + f * move,
+                return min(min(p["saturation"]["M1"] - m1_error + f * move,
                                p["saturation"]["M1C"] + f * (shift["B"] - move))
                            for p, f in zip(points, follows))
 
