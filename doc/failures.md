@@ -16,9 +16,9 @@ keep, unless an entry says otherwise. The Benches section's figures come from `s
 | LP gain of +0.5 to +0.8 dB | DIBL in an L = 0.15 um LP cascode, whose VDS is 0.7 V against 0.1 V in M1C | M1C and the LP cascode at L = 0.25 um (+0.1 to +0.4 dB) |
 | f0 moved 7% with stray capacitance on the cascode lines | VC1 and VC2 were undecoupled at about 40 and 120 kohm | 1 pF of gate capacitance on each line, after which 1 pF more moves f0 by 0.4% |
 | f0 at fast and -40 C rose to +17.2% of tt | The VPB mirror's nfet was lengthened for matching and no longer copied the reference's current density, so its error moved with temperature | The nfet kept at the reference's geometry (W = 4 um, L = 2 um); only the pfets are long |
-| 1 mV of supply ripple at f0 came out of BP as 1.18 uA of input current at tt (1.10 to 1.20 uA over the corners and crossings) | CB was an nfet with its channel on B and its gate on VDD, so the supply drove B through the whole of C2 | CB is a `pfet_01v8` in accumulation with its gate on B and its own well and both diffusions on VSS. The `supply` bench then gives 0.14 to 0.17 uA per mV at tt, slow and fast on the extracted core and outputs, and 0.16 to 0.19 on the schematic |
+| 1 mV of supply ripple at f0 came out of BP as 1.18 uA of input current at tt (1.10 to 1.20 uA over the corners and crossings) | CB was an nfet with its channel on B and its gate on VDD, so the supply drove B through the whole of C2 | CB is a `pfet_01v8` in accumulation with its gate on B and its own well and both diffusions on VSS. The `supply` bench then gives 0.14 to 0.16 uA per mV at tt, slow and fast on the extracted core and outputs, and 0.16 to 0.18 on the schematic |
 | M1C 15 mV from triode at slow and 4 mV at ss with low R and C, 1.62 V and 85 C | VC1 put X1 high against V(B), so M1 took most of the lower half (97 to 141 mV over its VDSsat) | The sizing code places the line resistors over every corner and crossing (see Sizing code). The `stack` bench at slow gives M1 40 mV over its VDSsat and M1C 46 mV, node to node, and the lower half 87 mV |
-| THD of -37.2 dBc at slow and -36.2 dBc at ff with high R and C, 1.62 V and -40 C | Second-order distortion of the common-gate pair (gm/Id 12) and of M1 (gm/Id 10) at the low currents of the cold corners | LP copy at m = 0.75 (3 of M1's 4 units), and the freed current spent on I(MB1) of 30.5 uA with the pair at gm/Id 10 and M1 at 8. The `thd` bench gives -39.5 dBc at slow and -38.1 dBc at that crossing on the extracted core and outputs (-39.8 and -38.5 dBc on the schematic), for 743 uW at tt |
+| THD of -37.2 dBc at slow and -36.2 dBc at ff with high R and C, 1.62 V and -40 C | Second-order distortion of the common-gate pair (gm/Id 12) and of M1 (gm/Id 10) at the low currents of the cold corners | LP copy at m = 0.75 (3 of M1's 4 units), and the freed current spent on I(MB1) of 30.5 uA with the pair at gm/Id 10 and M1 at 8. The `thd` bench gives -39.6 dBc at slow and -38.2 dBc at that crossing on the extracted core and outputs (-39.8 and -38.5 dBc on the schematic), for 743 uW at tt |
 
 ## Sizing code
 
@@ -49,7 +49,7 @@ simulations of the sizes that it returned.
 | M1's VDS 5 mV under the model, node to node | The sweeps had no contact squares, while the schematics carry nrd and nrs | The sweep devices carry the same contact squares as the kit's symbols |
 | M2 27 mV and M2C 37 mV over VDSsat, at ss with low R and C at 1.62 V and 85 C and at fast | The placement held each half's room beyond its 80 mV rule as high as a device's margin, which kept V(B) up where the hot corners needed it lower | Each half is a floor (80 mV, and 20 mV for the model's error at the cold corners) and the devices' margins are maximised above it, giving 45 mV and 48 mV in the `stack` bench |
 | M1 38 mV over its VDSsat at slow, against the model's 45 mV | The model's line currents run 4% over the schematic's at the cold corners, and M1 takes the whole shortfall of X1 | X1 gives M1 7 mV more than an even split with M1C, which leaves 40 mV at slow |
-| f0 of 140 MHz at tt on the extracted core and outputs against 154 MHz on the schematic | The sizing counted 5 fF and 10 fF of wiring on A and B, against the 46 fF and 130 fF that the extracted blocks add | The wire loads on A and B carry the extracted figures, which gives 149.9 MHz extracted and 166.6 MHz on the schematic alone |
+| f0 of 140 MHz at tt on the extracted core and outputs against 154 MHz on the schematic | The sizing counted 5 fF and 10 fF of wiring on A and B, against the 46 fF and 130 fF that the extracted blocks add | The wire loads on A and B carry the extracted figures. The schematic alone then runs 11% above the extracted blocks, so the model aims at 146 MHz extracted (145.8 MHz in the `ac` bench), which leaves 161.6 MHz on the schematic |
 
 ## Reference
 
