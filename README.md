@@ -85,6 +85,8 @@ the pending list, `signoff/pending`, which also names every part of the specific
 |---|---|
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core and the outputs with Magic from the sizing output into `build/gds/` |
+| `make layout-png` | writes `doc/layout.png` from the drawn blocks with KLayout |
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
@@ -99,6 +101,7 @@ scripts run as `python3`. `.ci/run` installs the system packages and runs `make 
 | `benches/` | ngspice testbenches, one for each figure group |
 | `meas/` | the measurements that turn a bench's waveforms into figures |
 | `sizing/` | device sweeps, fits and the sizing of the core from its parasitic transfer function |
+| `layout/` | the Magic Tcl scripts of the core and the outputs, and the layout picture's script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the crossing corners and the stack rows, which `make crossings` runs outside CI |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
