@@ -1,5 +1,7 @@
 * core block: capacitance of node A at 150 MHz with node B held
 
+.include $ROOT/build/sizing/levels.spice
+
 vdd VDD 0 {vdd}
 venb ENB 0 0
 xdut VDD 0 ENB IN NA VPB VG2 VC1 VC2 core
@@ -8,13 +10,13 @@ xdut VDD 0 ENB IN NA VPB VG2 VC1 VC2 core
 ipb VPB 0 10u
 xpb VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 + nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1
-vg2 VG2 0 1.232
-vc1 VC1 0 1.017
-vc2 VC2 0 1.308
+vg2 VG2 0 {vg2_tt}
+vc1 VC1 0 {vc1_tt}
+vc2 VC2 0 {vc2_tt}
 
 * A driven, B held at its quiescent level so that the loop is open
-va NA 0 dc 0.870 ac 1
-vb IN 0 dc 0.389
+va NA 0 dc {va_tt} ac 1
+vb IN 0 dc {vb_tt}
 
 .control
 set num_threads=1

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the s
 plan and the locked limits, and worked each case by hand from the kit's model files; no circuit was
 simulated for the review. Rows 1 to 11 changed the wiring of the core, so rows 12 to 14 come from a
 second reading of the changed plan. Rows 15 and 16 come from a later reading of the bench
-definitions. No limit was eased.
+definitions. Rows 17 to 23 come from a review of the first circuit (its netlists, operating points
+at the corners and crossings, waveforms, and AC runs from the supply and for noise, all on the
+schematic), and rows 24 to 28 from an independent reading of the plan revised after it. No limit
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +126,80 @@ definitions. No limit was eased.
      - ``i_ua`` is the magnitude of the mean VDD current plus the magnitude of the mean source
        current.
      - ``pd``; ``test_powerdown_current_adds_magnitudes``
+   * - 17
+     - CB's gate sat on VDD, so 1 mV of supply ripple at f0 came out of BP as the equal of 1.17 uA
+       of input current at tt, a quarter of full scale.
+     - weakens the product (no row)
+     - Every node capacitor returns to VSS. CB is a ``pfet_01v8`` in accumulation, with its gate on
+       B and its own well and both diffusions on VSS.
+     - ``supply`` at every corner (project row ``supply_ripple``, 0.3 uA per mV at most); the
+       crossing runs
+   * - 18
+     - ``make`` on a fresh clone stopped at ``import scipy``, because only ``.ci/run`` installed the
+       Python packages.
+     - blocks a new user
+     - ``make`` creates ``build/venv`` from ``requirements.txt`` and puts it first on ``PATH``.
+     - ``.ci/run``, which installs only system packages, on a clean clone
+   * - 19
+     - M1C sat 30 mV from triode at tt, 15 mV at slow and 5 mV at ss with low R and C, 1.62 V and
+       85 C.
+     - weakens margin
+     - Each half of the stack and each device is held on its own (row 25).
+     - ``stack`` in ``make crossings`` (rows ``stack_*``); the sizing report
+   * - 20
+     - THD was -37.2 dBc at slow, 2.2 dB inside the limit on the schematic, and -36.2 dBc at ff with
+       high R and C, 1.62 V and -40 C.
+     - weakens margin
+     - Budgeted at -38 dBc at the worst corner or crossing (row 26).
+     - ``thd`` on the extracted layout; ``make crossings``
+   * - 21
+     - f0 moved 3.5 to 6.5% from 1.62 to 1.98 V at one corner and temperature, more than the
+       reference current's 2.4 to 4.3%, against 2% of room at the high corner.
+     - weakens margin
+     - The supply entered mostly through the drains of the reference's K side and the VPB line's
+       nfet sink. The K side is cascoded on a low-threshold pfet mirror.
+     - ``ac`` at every corner; f0 against VDD at tt in ``doc/crossings.md``
+   * - 22
+     - f0 sigma was 2.13% against the 2% stretch row, and the reference current alone gave 2.0%.
+     - misses a stretch row
+     - The reference's matched nfets grew from 10/4 to 14/5.6 um, with degenerated 30/6 um mirror
+       pfets.
+     - ``ac`` over 30 mismatch samples (row ``f0_sigma``)
+   * - 23
+     - The leaf schematics were grids of devices joined by net labels and read as netlists.
+     - weakens review
+     - ``bias_ref`` is drawn as a circuit. The generated leaves (``core``, ``outputs``,
+       ``bias_mirror``) are still grids; drawing them as circuits is open.
+     - read at review
+   * - 24
+     - The sizing fits (Cgs and Cgd in saturation) could not see an accumulation device on B, whose
+       capacitance is almost all Cgb. Read through them, a core sized to 150 MHz ran near 112 MHz.
+     - misses a row if followed
+     - Each capacitor device is its own table of capacitance against node voltage at every sweep
+       corner, and M2, its copy and the cascodes are solved at their own source voltages.
+     - ``tests/test_sizing_caps.py``; ``ac`` at tt
+   * - 25
+     - The sum rule for the stack under A passed while M1C was 15 to 30 mV from triode, because V(B)
+       splits the stack.
+     - weakens margin
+     - V(B) holds 80 mV over VDSsat(M1) + VDSsat(M1C), and V(A) - V(B) 80 mV over VDSsat(M2) +
+       VDSsat(M2C), with 40 mV for each device, at every corner and crossing. VG2 lifts V(B).
+     - ``stack`` in ``make crossings``; the sizing report
+   * - 26
+     - The THD budget did not close on its own numbers, and named no crossing. With m = 1 each uA in
+       the pair costs 2 uA of supply.
+     - weakens margin
+     - The LP copy is m = 0.75 (three of M1's four units), which pays for 30.5 uA in MB1.
+     - ``thd`` at every corner; ``make crossings``
+   * - 27
+     - Nodes A and B span the core and the outputs, whose joining wires the top level only
+       estimated. 4 to 9 fF on A is 0.8 to 1.6% of f0, missing from rows bound on the extracted layout.
+     - weakens a bench
+     - The outputs abut the core, with NA and IN on pins at the shared edge. The top level carries no
+       load on A or B, and the sizing code carries the extracted loads of both cells.
+     - ``ac`` and ``thd`` on the extracted layout; ``node_a_cap`` and ``bp_copy``
+   * - 28
+     - The noise figure's band was not defined, and the output density is far from flat.
+     - weakens a record
+     - The band (f0/1.6 to 1.6 f0) and the rms signal are stated in the plan.
+     - the noise record, not built yet

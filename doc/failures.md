@@ -81,6 +81,7 @@ simulations of the sizes that it returned.
 |---|---|---|
 | Wake-up read late, with an envelope several uA high in the first 300 ns | After EN rises the BP output's DC level settles from 300 to 120 uA, and a plain one-period projection reads its slope as signal | Each period is fitted with an offset and a slope beside the tone (`meas/tone.py`), with a test on a settling offset |
 | Power-down supply current alternating by +/-24 uA from one time step to the next at fast, with a mean of 6 nA | Trapezoidal integration rang on the supply node after EN's edge, and the figure rested on the mean of that ringing | `pd.sp` integrates with Gear, which gives a smooth 4 to 10 nA and the same mean within 1 nA |
+| The BP copy read 1.7% above its reference unit at slow, with every terminal at the same voltage | The reference unit's W and L were given as parameters, and under HSPICE compatibility such an instance came out with a threshold 0.9 mV higher than the same device with literal sizes | The sizing code writes the reference unit with literal sizes in the schematic's own form (`build/sizing/levels.spice`), which gives 1.006 to 1.008 at the three corners |
 
 ## Layout
 
