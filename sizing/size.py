@@ -200,17 +200,23 @@ class Core:
         return self.resistance("tt") / self.design["reference"]["resistor_width"]
 
     def mirror_currents(self, sizes, corner, scale, vdd, nodes):
-        """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each."""
+        """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each.
+
+        MNPB is a copy of MREF, a diode, so it carries the reference current, moved by the
+        unit's output conductance from MREF's VDS to its own.
+        """
         ref = self.design["reference"]
         line = self.design["lines"]["VPB"]
-        nfet = self.fit("nfet_01v8", corner)
+        nfet = self.fit(ref["model"], corner)
         pfet = self.fit(sizes["MB1"].model, corner)
-        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, 0.8)
-        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, vbn)
+        density = ref["current"] * scale / ref["w"]
+        vbn = 0.7
+        for _ in range(4):
+            vbn = nfet.vgs_for_current(density, ref["l"], vbn)
         vpb_gate = 1.0
         current = line["current"] * scale
         for _ in range(4):
-            current = line["sink_w"] * nfet.per_um("ids", 2.0, vbn, vdd - vpb_gate)[0]
+            current = ref["w"] * nfet.per_um("ids", ref["l"], vbn, vdd - vpb_gate)[0]
             vpb_gate = pfet.vgs_for_current(current / line["diode_w"], line["diode_l"], vpb_gate)
         mirrored = {}
         for name, node in (("MB1", "A"), ("MB2", "B")):
@@ -466,7 +472,8 @@ class Core:
                 sizes["CC" + suffix[-1]] = Size("nfet_01v8", line["decoupling_w"],
                                                 line["decoupling_l"], line["decoupling_units"])
         vpb = self.design["lines"]["VPB"]
-        sizes["MNPB"] = Size("nfet_01v8", vpb["sink_w"], 2.0)
+        sizes["MNPB"] = Size(self.design["reference"]["model"], vpb["sink_w"], vpb["sink_l"], 1,
+                             vpb["sink_nf"])
         sizes["MPB"] = Size(sizes["MB1"].model, vpb["diode_w"], vpb["diode_l"])
 
     def vg2_capacitance(self, point, f0):
@@ -738,7 +745,7 @@ def size_reasons(core, sizes, caps, point):
         value = core.decoupling(sizes, point, name)
         reasons["CC" + name[-1]] = f"{name} AC ground, {value * 1e15:.0f} fF in all"
     vpb = core.design["lines"]["VPB"]
-    reasons["MNPB"] = f"{vpb['current'] * 1e6:.0f} uA on VBN"
+    reasons["MNPB"] = f"copy of MREF on VBN, {vpb['current'] * 1e6:.0f} uA"
     reasons["MPB"] = f"VPB diode, {vpb['current'] / vpb['diode_w'] * 1e6:.2f} uA/um as MB1"
     return reasons
 

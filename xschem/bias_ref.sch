@@ -34,11 +34,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 40 -850 0 0 {name=RL L=7.5 model=res_high_
 C {lab_pin.sym} 20 -850 0 0 {name=l305 lab=VSS}
 C {lab_pin.sym} 40 -880 0 1 {name=l306 lab=NGT}
 T {drops about V(RS), biases MKC} 55 -845 0 0 0.15 0.15 {}
-N 40 -820 40 -620 {lab=NG}
-N 40 -620 40 -590 {lab=NG}
-N 0 -560 0 -620 {lab=NG}
-N 0 -620 40 -620 {lab=NG}
-C {lab_pin.sym} 0 -620 0 0 {name=l307 lab=NG}
+N 40 -820 40 -620 {lab=VBN}
+N 40 -620 40 -590 {lab=VBN}
+N 0 -560 0 -620 {lab=VBN}
+N 0 -620 40 -620 {lab=VBN}
+C {lab_pin.sym} 0 -620 0 0 {name=l307 lab=VBN}
+T {VBN leaves on MREF's gate, MNPB copies the unit} -180 -650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 -560 0 0 {name=MREF W=14 L=5.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,28 +82,28 @@ C {sky130_fd_pr/nfet_01v8.sym} 320 -560 0 0 {name=MK1 W=14 L=5.6 nf=2 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 300 -560 0 0 {name=l314 lab=NG}
+C {lab_pin.sym} 300 -560 0 0 {name=l314 lab=VBN}
 C {lab_pin.sym} 340 -560 0 1 {name=l315 lab=VSS}
 T {K side, unit 1 of 4} 300 -470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -560 0 0 {name=MK2 W=14 L=5.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 -560 0 0 {name=l316 lab=NG}
+C {lab_pin.sym} 440 -560 0 0 {name=l316 lab=VBN}
 C {lab_pin.sym} 480 -560 0 1 {name=l317 lab=VSS}
 T {unit 2 of 4} 440 -470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -560 0 0 {name=MK3 W=14 L=5.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 -560 0 0 {name=l318 lab=NG}
+C {lab_pin.sym} 580 -560 0 0 {name=l318 lab=VBN}
 C {lab_pin.sym} 620 -560 0 1 {name=l319 lab=VSS}
 T {unit 3 of 4} 580 -470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -560 0 0 {name=MK4 W=14 L=5.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 -560 0 0 {name=l320 lab=NG}
+C {lab_pin.sym} 720 -560 0 0 {name=l320 lab=VBN}
 C {lab_pin.sym} 760 -560 0 1 {name=l321 lab=VSS}
 T {unit 4 of 4} 720 -470 0 0 0.15 0.15 {}
 N 340 -530 340 -500 {lab=RS}
@@ -112,32 +113,7 @@ N 760 -530 760 -500 {lab=RS}
 N 340 -500 760 -500 {lab=RS}
 C {lab_pin.sym} 760 -500 0 1 {name=l322 lab=RS}
 T {to the source resistor below} 780 -490 0 0 0.15 0.15 {}
-T {contract lines} 1060 -1180 0 0 0.3 0.3 {}
-N 1040 -1100 1040 -1070 {lab=VDD}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1040 -1040 0 0 {name=RS3 L=72 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 -1040 0 0 {name=l323 lab=VSS}
-T {same as RS1} 1055 -1055 0 0 0.15 0.15 {}
-N 1040 -1010 1040 -970 {lab=SP3}
-C {lab_pin.sym} 1040 -1010 0 1 {name=l363 lab=SP3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -940 0 0 {name=MP3 W=30 L=6 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1000 -940 0 0 {name=l324 lab=PG}
-C {lab_pin.sym} 1040 -940 0 1 {name=l325 lab=VDD}
-T {copy of MP2 into VBN} 1055 -985 0 0 0.15 0.15 {}
-N 1040 -910 1040 -620 {lab=VBN}
-N 1040 -620 1040 -590 {lab=VBN}
-N 1000 -560 1000 -620 {lab=VBN}
-N 1000 -620 1040 -620 {lab=VBN}
-C {lab_pin.sym} 1000 -620 0 0 {name=l326 lab=VBN}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -560 0 0 {name=MBN W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1040 -560 0 1 {name=l327 lab=VSS}
-T {VBN diode, 2.5 uA/um at L 2, as MNPB} 1055 -510 0 0 0.15 0.15 {}
-N 1040 -530 1040 -200 {lab=VSS}
+T {VBP line} 1300 -1180 0 0 0.3 0.3 {}
 N 1340 -1100 1340 -970 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -940 0 0 {name=MBP W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +130,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1320 -560 0 0 {name=MN3 W=14 L=5.6 nf=2 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 -560 0 0 {name=l330 lab=NG}
+C {lab_pin.sym} 1300 -560 0 0 {name=l330 lab=VBN}
 C {lab_pin.sym} 1340 -560 0 1 {name=l331 lab=VSS}
 T {1x unit, copy of MREF into VBP} 1355 -510 0 0 0.15 0.15 {}
 N 1340 -530 1340 -200 {lab=VSS}
@@ -424,7 +400,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2420 -170 0 0 {name=MSN W=8 L=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2400 -170 0 0 {name=l358 lab=NG}
+C {lab_pin.sym} 2400 -170 0 0 {name=l358 lab=VBN}
 C {lab_pin.sym} 2440 -170 0 1 {name=l359 lab=VSS}
 C {lab_pin.sym} 2440 -140 0 1 {name=l360 lab=VSS}
 T {strong sense, ends kick early} 2455 -130 0 0 0.15 0.15 {}
@@ -459,15 +435,6 @@ C {lab_pin.sym} 3080 -900 0 0 {name=l199 lab=EN}
 C {lab_pin.sym} 3120 -870 0 1 {name=l200 lab=PG}
 C {lab_pin.sym} 3120 -900 0 1 {name=l201 lab=VDD}
 T {switch, DC only} 3040 -850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -600 0 0 {name=MSWNG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3120 -630 0 1 {name=l202 lab=NG}
-C {lab_pin.sym} 3080 -600 0 0 {name=l203 lab=ENB}
-C {lab_pin.sym} 3120 -570 0 1 {name=l204 lab=VSS}
-C {lab_pin.sym} 3120 -600 0 1 {name=l205 lab=VSS}
-T {switch, DC only} 3040 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MSWBP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

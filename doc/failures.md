@@ -19,6 +19,7 @@ keep, unless an entry says otherwise. The Benches section's figures come from `s
 | 1 mV of supply ripple at f0 came out of BP as 1.18 uA of input current at tt (1.10 to 1.20 uA over the corners and crossings) | CB was an nfet with its channel on B and its gate on VDD, so the supply drove B through the whole of C2 | CB is a `pfet_01v8` in accumulation with its gate on B and its own well and both diffusions on VSS. The `supply` bench then gives 0.14 to 0.16 uA per mV at tt, slow and fast on the extracted core and outputs, and 0.16 to 0.18 on the schematic |
 | M1C 15 mV from triode at slow and 4 mV at ss with low R and C, 1.62 V and 85 C | VC1 put X1 high against V(B), so M1 took most of the lower half (97 to 141 mV over its VDSsat) | The sizing code places the line resistors over every corner and crossing (see Sizing code). The `stack` bench at slow gives M1 40 mV over its VDSsat and M1C 46 mV, node to node, and the lower half 87 mV |
 | THD of -37.2 dBc at slow and -36.2 dBc at ff with high R and C, 1.62 V and -40 C | Second-order distortion of the common-gate pair (gm/Id 12) and of M1 (gm/Id 10) at the low currents of the cold corners | LP copy at m = 0.75 (3 of M1's 4 units), and the freed current spent on I(MB1) of 30.5 uA with the pair at gm/Id 10 and M1 at 8. The `thd` bench gives -39.6 dBc at slow and -38.2 dBc at that crossing on the extracted core and outputs (-39.8 and -38.5 dBc on the schematic), for 743 uW at tt |
+| The BP copy and its cascode 18 and 8 mV over their VDSsat at ss with low R and C, 1.62 V and 85 C, where the `supply` bench gives 0.256 uA per mV, the highest of the crossings | The load holds BP at 0.74 V there, only 29 mV above V(B) plus the two VDSsat, and M2, which shares VC2, has only 38 mV of its own. The line sources MSC2 and MSG2 are in triode there, which lowers VC2 and V(B) and so leaves the BP copy more room, not less | Open. With the VBP diode twice as wide and every line source doubled, MSC2 and MSG2 came out of triode, but VC2 rose 39 mV, the cascode went 19 mV into triode and the ripple rose to 0.341 uA per mV. RC2 shortened by 5 um (VC2 10 mV lower) gave 0.238 uA per mV with the cascode 16 mV over its VDSsat, but left M2 29 mV over its own, under the 40 mV of the stack rows. Scratch copies of the netlists, the margins on the schematic and the ripple on the extracted core and outputs |
 
 ## Sizing code
 
@@ -74,6 +75,7 @@ simulations of the sizes that it returned.
 | The reference current fell by about 30% with the nfet units widened to 20/4 um | The pair's VGS difference depends on W/L in moderate inversion | W and L scaled together (14/5.6 um), and the source strips trimmed from 15.09 to 14.91 um to restore 10.0 uA at tt |
 | MKC in triode at ss with low R and 85 C with 25 kohm of degeneration | Each extra 0.1 V of drop in RS1 to RS3 comes straight off PG | The degeneration kept at 17 kohm (L = 72 um) |
 | An nfet cascode on MN3 had no room at 1.62 V | VBP sits one pfet VSG below VDD, 0.34 V at slow | Not adopted. MN3 carries 8% of the remaining supply dependence of f0 |
+| f0 still moved 3.0% at tt, 3.6% at slow and 2.2% at fast from 1.62 to 1.98 V, in the `ac` bench on the extracted core and outputs at each corner's own temperature | MNPB, the VPB line's sink, was a 4/2 um nfet on a VBN diode of its own, fed by MP3, a third copy of the pfet mirror. Its VDS is VPB, which follows VDD, and at L = 2 um its current followed too | VBN is MREF's gate and MNPB is an exact copy of MREF's 14/5.6 um unit, so RS3, MP3, MBN and the second parking switch on that net are gone. MNPB keeps 62 mV over its VDSsat at ss with low R and C, 1.62 V and 85 C (162 mV at slow). f0 now moves 2.4%, 2.9% and 1.5%, f0 sigma over 30 samples is 1.11% against 1.71%, and power at tt is 730 uW against 743 uW (`signoff sim`, extracted core and outputs) |
 
 ## Benches
 
