@@ -83,3 +83,12 @@ def test_node_capacitors_return_to_vss():
         assert (drain, source, body) == ("VSS", "VSS", "VSS")
         assert gate in ("NA", "IN", "VG2")
     assert all(line[5] == "sky130_fd_pr__pfet_01v8" for line in devices if line[2] == "IN")
+
+
+def test_vpb_sink_copies_the_reference_unit():
+    # MNPB mirrors MREF straight off VBN, so a change to either unit must reach the other
+    reference = {i.name: i.properties for i in parse_schematic(ROOT / "xschem" / "bias_ref.sch")}
+    sink = sizes_document()["devices"]["MNPB"]
+    unit = reference["MREF"]
+    assert (float(unit["W"]), float(unit["L"]), int(unit["nf"])) == (sink["w"], sink["l"], sink["nf"])
+    assert unit["model"] == sink["model"]
