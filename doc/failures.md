@@ -75,7 +75,7 @@ simulations of the sizes that it returned.
 | The reference current fell by about 30% with the nfet units widened to 20/4 um | The pair's VGS difference depends on W/L in moderate inversion | W and L scaled together (14/5.6 um), and the source strips trimmed from 15.09 to 14.91 um to restore 10.0 uA at tt |
 | MKC in triode at ss with low R and 85 C with 25 kohm of degeneration | Each extra 0.1 V of drop in RS1 to RS3 comes straight off PG | The degeneration kept at 17 kohm (L = 72 um) |
 | An nfet cascode on MN3 had no room at 1.62 V | VBP sits one pfet VSG below VDD, 0.34 V at slow | Not adopted. MN3 carries 8% of the remaining supply dependence of f0 |
-| f0 still moved 3.0% at tt, 3.6% at slow and 2.2% at fast from 1.62 to 1.98 V, in the `ac` bench on the extracted core and outputs at each corner's own temperature | MNPB, the VPB line's sink, was a 4/2 um nfet on a VBN diode of its own, fed by MP3, a third copy of the pfet mirror. Its VDS is VPB, which follows VDD, and at L = 2 um its current followed too | VBN is MREF's gate and MNPB is an exact copy of MREF's 14/5.6 um unit, so RS3, MP3, MBN and the second parking switch on that net are gone. MNPB keeps 62 mV over its VDSsat at ss with low R and C, 1.62 V and 85 C (162 mV at slow). f0 now moves 2.4%, 2.9% and 1.5%, f0 sigma over 30 samples is 1.11% against 1.71%, and power at tt is 730 uW against 743 uW (`signoff sim`, extracted core and outputs) |
+| f0 still moved 3.0% at tt, 3.6% at slow and 2.2% at fast from 1.62 to 1.98 V, in the `ac` bench on the extracted core and outputs at each corner's own temperature | MNPB, the VPB line's sink, was a 4/2 um nfet on a VBN diode of its own, fed by MP3, a third copy of the pfet mirror. Its VDS is VPB, which follows VDD, and at L = 2 um its current followed too | VBN is now MREF's gate (the net named NG in the rows above) and MNPB is an exact copy of MREF's 14/5.6 um unit, so RS3, MP3, MBN and the second parking switch on that net are gone. MNPB keeps 62 mV over its VDSsat at ss with low R and C, 1.62 V and 85 C (162 mV at slow). f0 now moves 2.4%, 2.9% and 1.5%, f0 sigma over 30 samples is 1.11% against 1.71%, and power at tt is 730 uW against 743 uW (`signoff sim`, extracted core and outputs) |
 
 ## Benches
 
