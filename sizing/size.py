@@ -610,6 +610,30 @@ class Core:
 
     # figures at a corner
 
+    def bp_output_room(self, sizes, point):
+        """VDS - VDSsat of the BP copy and its cascode, with BP held by the standard load.
+
+        The cascode's source follows its own VGS, which rises as it nears triode, so it is
+        solved with damping rather than taken from M2C.
+        """
+        ops, corner = point["ops"], point["corner"]
+        cascode, copy = sizes["MBPC"], sizes["MBP"]
+        fit = self.fit(cascode.model, corner)
+        v_bp = point["vdd"] - ops["LBP"].vgs
+        v_b = point["nodes"]["B"]
+        current = ops["MBPC"].current
+        source = point["nodes"]["X2"]
+        for _ in range(12):
+            vsb = min(max(source, 0.0), 0.8)
+            vgs = fit.vgs_for_current(current / cascode.total_w, cascode.l, max(v_bp - source, 0.0),
+                                      vsb, width=cascode.finger)
+            source = 0.5 * source + 0.5 * (point["lines"]["VC2"] - vgs)
+        copy_op = self.device_op(copy, corner, ops["MBP"].current, max(source - v_b, 0.0),
+                                 min(max(v_b, 0.0), 0.8), vgs=ops["M2"].vgs)
+        cascode_op = self.device_op(cascode, corner, current, max(v_bp - source, 0.0),
+                                    min(max(source, 0.0), 0.8), vgs=vgs)
+        return {"MBP": copy_op.vds - vdsat(copy_op), "MBPC": cascode_op.vds - vdsat(cascode_op)}
+
     def evaluate(self, sizes, corner):
         targets = self.design["targets"]
         point = self.operating_point(sizes, corner)
@@ -668,6 +692,7 @@ class Core:
             "cascode_pole": cascode_pole(ops),
             "vdsat": {name: vdsat(ops[name]) for name in STACK},
             "vgs": {name: ops[name].vgs for name in ops},
+            "bp_room": self.bp_output_room(sizes, point),
         }
 
 
@@ -807,6 +832,11 @@ def check_rows(core, results):
         value = worst["saturation"][name]
         rows.append((f"{name} saturated at every corner and crossing", value > 0,
                      f"VDS - VDSsat {value * 1e3:.0f} mV at {worst['corner']}"))
+    for name in ("MBP", "MBPC"):
+        worst = min(results, key=lambda r: r["bp_room"][name])
+        value = worst["bp_room"][name]
+        rows.append((f"{name} saturated under the standard load at every corner and crossing",
+                     value > 0, f"VDS - VDSsat {value * 1e3:.0f} mV at {worst['corner']}"))
     worst = max(results, key=lambda r: r["hd2_db"])
     rows.append((f"HD2 of the pair and M1 under {targets['hd2_limit_db']:.1f} dBc at every corner "
                  "and crossing", worst["hd2_db"] <= targets["hd2_limit_db"],
@@ -855,15 +885,17 @@ def format_report(core, sizes, caps, results, document):
             f"{r['hd2_db']:6.1f} {r['line_headroom']:7.3f} {r['c1'] * 1e12:6.3f} "
             f"{r['c2'] * 1e12:6.3f} {r['cascode_pole'] / 1e9:8.2f}")
     lines += ["", "Stack under node A, in mV: each half's room over its two VDSsat, and VDS - VDSsat "
-              "of each device"]
+              "of each device and of the BP copy and its cascode"]
     lines.append(f"{'corner':12} {'V(A)':>6} {'V(B)':>6} {'lower':>6} {'upper':>6} "
-                 + " ".join(f"{name:>5}" for name in STACK))
+                 + " ".join(f"{name:>5}" for name in STACK + ("MBP", "MBPC")))
     for r in results:
         lines.append(f"{r['corner']:12} {r['nodes']['A'] * 1e3:6.0f} {r['nodes']['B'] * 1e3:6.0f} "
                      f"{r['halves']['lower'] * 1e3:6.0f} {r['halves']['upper'] * 1e3:6.0f} "
-                     + " ".join(f"{r['saturation'][name] * 1e3:5.0f}" for name in STACK))
+                     + " ".join(f"{r['saturation'][name] * 1e3:5.0f}" for name in STACK) + " "
+                     + " ".join(f"{r['bp_room'][name] * 1e3:5.0f}" for name in ("MBP", "MBPC")))
     lines += ["",
-              "VDSsat is the model's own (BSIM vdsat), fitted from the sweeps. Lines is VDD less",
+              "VDSsat is the model's own (BSIM vdsat), fitted from the sweeps. The BP copy's drain",
+              "is VC2 less its cascode's VGS, and BP sits one load VSG below VDD. Lines is VDD less",
               "the higher of VG2 and VC2. HD2 is for a 5 uA peak input at f0, from the fitted Ids",
               "curves of the common-gate pair and of M1, and the two added in phase. I/Itt is the",
               "current of the beta multiplier against tt, with its res_high_po_0p35 resistor from",

@@ -51,6 +51,7 @@ simulations of the sizes that it returned.
 | M2 27 mV and M2C 37 mV over VDSsat, at ss with low R and C at 1.62 V and 85 C and at fast | The placement held each half's room beyond its 80 mV rule as high as a device's margin, which kept V(B) up where the hot corners needed it lower | Each half is a floor (80 mV, and 20 mV for the model's error at the cold corners) and the devices' margins are maximised above it, giving 45 mV and 48 mV in the `stack` bench |
 | M1 38 mV over its VDSsat at slow, against the model's 45 mV | The model's line currents run 4% over the schematic's at the cold corners, and M1 takes the whole shortfall of X1 | X1 gives M1 7 mV more than an even split with M1C, which leaves 40 mV at slow |
 | f0 of 140 MHz at tt on the extracted core and outputs against 154 MHz on the schematic | The sizing counted 5 fF and 10 fF of wiring on A and B, against the 46 fF and 130 fF that the extracted blocks add | The wire loads on A and B carry the extracted figures. The schematic alone then runs 11% above the extracted blocks, so the model aims at 146 MHz extracted (145.8 MHz in the `ac` bench), which leaves 161.6 MHz on the schematic |
+| The sizing report read 0.205 V of line headroom at ss with low R and C, 1.62 V and 85 C, but said nothing of the BP copy and its cascode, which the schematic puts 18 and 8 mV over their VDSsat there | The BP copy and its cascode were evaluated at a fixed VDS, with no load on BP | The report gives VDS - VDSsat of MBP and MBPC with BP one load VSG below VDD and the cascode's source solved on its own curve. It reads 15 and -8 mV at that crossing, and within 8 mV of the schematic at tt and fast (160 and 304 mV at tt against 157 and 306 mV) |
 
 ## Reference
 
