@@ -200,17 +200,23 @@ class Core:
         return self.resistance("tt") / self.design["reference"]["resistor_width"]
 
     def mirror_currents(self, sizes, corner, scale, vdd, nodes):
-        """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each."""
+        """MB1 and MB2 currents from the VPB diode, with the channel-length modulation of each.
+
+        MNPB is a copy of MREF, a diode, so it carries the reference current, moved by the
+        unit's output conductance from MREF's VDS to its own.
+        """
         ref = self.design["reference"]
         line = self.design["lines"]["VPB"]
-        nfet = self.fit("nfet_01v8", corner)
+        nfet = self.fit(ref["model"], corner)
         pfet = self.fit(sizes["MB1"].model, corner)
-        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, 0.8)
-        vbn = nfet.vgs_for_current(ref["vbn_density"] * scale, 2.0, vbn)
+        density = ref["current"] * scale / ref["w"]
+        vbn = 0.7
+        for _ in range(4):
+            vbn = nfet.vgs_for_current(density, ref["l"], vbn)
         vpb_gate = 1.0
         current = line["current"] * scale
         for _ in range(4):
-            current = line["sink_w"] * nfet.per_um("ids", 2.0, vbn, vdd - vpb_gate)[0]
+            current = ref["w"] * nfet.per_um("ids", ref["l"], vbn, vdd - vpb_gate)[0]
             vpb_gate = pfet.vgs_for_current(current / line["diode_w"], line["diode_l"], vpb_gate)
         mirrored = {}
         for name, node in (("MB1", "A"), ("MB2", "B")):
@@ -466,7 +472,8 @@ class Core:
                 sizes["CC" + suffix[-1]] = Size("nfet_01v8", line["decoupling_w"],
                                                 line["decoupling_l"], line["decoupling_units"])
         vpb = self.design["lines"]["VPB"]
-        sizes["MNPB"] = Size("nfet_01v8", vpb["sink_w"], 2.0)
+        sizes["MNPB"] = Size(self.design["reference"]["model"], vpb["sink_w"], vpb["sink_l"], 1,
+                             vpb["sink_nf"])
         sizes["MPB"] = Size(sizes["MB1"].model, vpb["diode_w"], vpb["diode_l"])
 
     def vg2_capacitance(self, point, f0):
@@ -603,6 +610,30 @@ class Core:
 
     # figures at a corner
 
+    def bp_output_room(self, sizes, point):
+        """VDS - VDSsat of the BP copy and its cascode, with BP held by the standard load.
+
+        The cascode's source follows its own VGS, which rises as it nears triode, so it is
+        solved with damping rather than taken from M2C.
+        """
+        ops, corner = point["ops"], point["corner"]
+        cascode, copy = sizes["MBPC"], sizes["MBP"]
+        fit = self.fit(cascode.model, corner)
+        v_bp = point["vdd"] - ops["LBP"].vgs
+        v_b = point["nodes"]["B"]
+        current = ops["MBPC"].current
+        source = point["nodes"]["X2"]
+        for _ in range(12):
+            vsb = min(max(source, 0.0), 0.8)
+            vgs = fit.vgs_for_current(current / cascode.total_w, cascode.l, max(v_bp - source, 0.0),
+                                      vsb, width=cascode.finger)
+            source = 0.5 * source + 0.5 * (point["lines"]["VC2"] - vgs)
+        copy_op = self.device_op(copy, corner, ops["MBP"].current, max(source - v_b, 0.0),
+                                 min(max(v_b, 0.0), 0.8), vgs=ops["M2"].vgs)
+        cascode_op = self.device_op(cascode, corner, current, max(v_bp - source, 0.0),
+                                    min(max(source, 0.0), 0.8), vgs=vgs)
+        return {"MBP": copy_op.vds - vdsat(copy_op), "MBPC": cascode_op.vds - vdsat(cascode_op)}
+
     def evaluate(self, sizes, corner):
         targets = self.design["targets"]
         point = self.operating_point(sizes, corner)
@@ -661,6 +692,7 @@ class Core:
             "cascode_pole": cascode_pole(ops),
             "vdsat": {name: vdsat(ops[name]) for name in STACK},
             "vgs": {name: ops[name].vgs for name in ops},
+            "bp_room": self.bp_output_room(sizes, point),
         }
 
 
@@ -738,7 +770,7 @@ def size_reasons(core, sizes, caps, point):
         value = core.decoupling(sizes, point, name)
         reasons["CC" + name[-1]] = f"{name} AC ground, {value * 1e15:.0f} fF in all"
     vpb = core.design["lines"]["VPB"]
-    reasons["MNPB"] = f"{vpb['current'] * 1e6:.0f} uA on VBN"
+    reasons["MNPB"] = f"copy of MREF on VBN, {vpb['current'] * 1e6:.0f} uA"
     reasons["MPB"] = f"VPB diode, {vpb['current'] / vpb['diode_w'] * 1e6:.2f} uA/um as MB1"
     return reasons
 
@@ -800,6 +832,11 @@ def check_rows(core, results):
         value = worst["saturation"][name]
         rows.append((f"{name} saturated at every corner and crossing", value > 0,
                      f"VDS - VDSsat {value * 1e3:.0f} mV at {worst['corner']}"))
+    for name in ("MBP", "MBPC"):
+        worst = min(results, key=lambda r: r["bp_room"][name])
+        value = worst["bp_room"][name]
+        rows.append((f"{name} saturated under the standard load at every corner and crossing",
+                     value > 0, f"VDS - VDSsat {value * 1e3:.0f} mV at {worst['corner']}"))
     worst = max(results, key=lambda r: r["hd2_db"])
     rows.append((f"HD2 of the pair and M1 under {targets['hd2_limit_db']:.1f} dBc at every corner "
                  "and crossing", worst["hd2_db"] <= targets["hd2_limit_db"],
@@ -848,15 +885,17 @@ def format_report(core, sizes, caps, results, document):
             f"{r['hd2_db']:6.1f} {r['line_headroom']:7.3f} {r['c1'] * 1e12:6.3f} "
             f"{r['c2'] * 1e12:6.3f} {r['cascode_pole'] / 1e9:8.2f}")
     lines += ["", "Stack under node A, in mV: each half's room over its two VDSsat, and VDS - VDSsat "
-              "of each device"]
+              "of each device and of the BP copy and its cascode"]
     lines.append(f"{'corner':12} {'V(A)':>6} {'V(B)':>6} {'lower':>6} {'upper':>6} "
-                 + " ".join(f"{name:>5}" for name in STACK))
+                 + " ".join(f"{name:>5}" for name in STACK + ("MBP", "MBPC")))
     for r in results:
         lines.append(f"{r['corner']:12} {r['nodes']['A'] * 1e3:6.0f} {r['nodes']['B'] * 1e3:6.0f} "
                      f"{r['halves']['lower'] * 1e3:6.0f} {r['halves']['upper'] * 1e3:6.0f} "
-                     + " ".join(f"{r['saturation'][name] * 1e3:5.0f}" for name in STACK))
+                     + " ".join(f"{r['saturation'][name] * 1e3:5.0f}" for name in STACK) + " "
+                     + " ".join(f"{r['bp_room'][name] * 1e3:5.0f}" for name in ("MBP", "MBPC")))
     lines += ["",
-              "VDSsat is the model's own (BSIM vdsat), fitted from the sweeps. Lines is VDD less",
+              "VDSsat is the model's own (BSIM vdsat), fitted from the sweeps. The BP copy's drain",
+              "is VC2 less its cascode's VGS, and BP sits one load VSG below VDD. Lines is VDD less",
               "the higher of VG2 and VC2. HD2 is for a 5 uA peak input at f0, from the fitted Ids",
               "curves of the common-gate pair and of M1, and the two added in phase. I/Itt is the",
               "current of the beta multiplier against tt, with its res_high_po_0p35 resistor from",
