@@ -157,7 +157,8 @@ was eased.
        reference current's 2.4 to 4.3%, against 2% of room at the high corner.
      - weakens margin
      - The supply entered mostly through the drains of the reference's K side and the VPB line's
-       nfet sink. The K side is cascoded on a low-threshold pfet mirror.
+       nfet sink. The K side is cascoded on a low-threshold pfet mirror, and the sink is now a copy
+       of the reference's own unit on its gate (VBN). What remains is 2.4% at tt.
      - ``ac`` at every corner; f0 against VDD at tt in ``doc/crossings.md``
    * - 22
      - f0 sigma was 2.13% against the 2% stretch row, and the reference current alone gave 2.0%.
@@ -196,7 +197,8 @@ was eased.
        estimated. 4 to 9 fF on A is 0.8 to 1.6% of f0, missing from rows bound on the extracted layout.
      - weakens a bench
      - The outputs abut the core, with NA and IN on pins at the shared edge. The top level carries no
-       load on A or B, and the sizing code carries the extracted loads of both cells.
+       load on A or B, and the sizing code carries the extracted loads of both cells (46 fF on A
+       and 130 fF on B, far more than the review's estimate).
      - ``ac`` and ``thd`` on the extracted layout; ``node_a_cap`` and ``bp_copy``
    * - 28
      - The noise figure's band was not defined, and the output density is far from flat.

@@ -23,54 +23,72 @@ with the fix of each case is in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/viobiq.toml` on the schematic
-netlists (the four xschem leaves with junction areas, and the top level's wire-load estimates).
-No layout is drawn yet, so no figure is from an extracted layout, and there is no model yet. The
-corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and C,
-1.98 V, 85 C). The rows bound at tt alone (f0 at tt, power, mismatch) ran there, power-down ran
-at fast, and every other row ran at all three corners, the f0 and Q rows at -40, 27 and 85 C at
-each. "Where" names the corner of the worst value.
+Every figure below comes from one run of `signoff run signoff/viobiq.toml` (the run of `make
+test`), in which the core and the outputs are simulated from their extracted layouts (Magic,
+capacitance only) and `bias_ref` and `bias_mirror` from their xschem netlists with junction areas
+and the top level's wire-load estimates. Because two leaves stay schematic, signoff's own table
+prints every row as "met on the schematic"; its notes name the leaves simulated from schematics.
+No figure comes from a model yet. The corners are tt (1.8 V, 27 C), slow (ss, high R and C,
+1.62 V, -40 C) and fast (ff, low R and C, 1.98 V, 85 C). The rows bound at tt alone (f0 at tt,
+power, mismatch) ran there, power-down ran at fast, and every other row ran at all three corners,
+the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the worst value.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| BP centre frequency, tt | 135 to 165 MHz | 148.0 MHz | tt |
-| BP centre frequency, 30 mismatch samples | 135 to 165 MHz | 141.8 to 152.6 MHz | tt |
-| f0 against tt, every corner and temperature | 0.8 to 1.2 | 0.863 to 1.176 | slow -40 C, fast 27 C |
-| Q, every corner and temperature | 0.7 to 1.3 | 0.960 to 0.985 | |
-| Q, 30 mismatch samples | 0.7 to 1.3 | 0.964 to 1.007 | tt |
-| Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 1.41 dB | fast |
-| Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -16.5 dB | fast |
-| Wake-up to within 1 dB | at most 1000 ns | 385 ns | slow |
-| Supply power, loads included | at most 800 uW | 709 uW | tt |
-| Power-down current with the mixer source | at most 1 uA | 0.0074 uA | fast |
-| THD at BP, 5 uA peak at f0 | at most -35 dBc | -37.2 dBc | slow |
-| Reference current after a 10 us supply ramp | at least 1 uA | 6.96 uA | slow |
+| BP centre frequency, tt, extracted | 135 to 165 MHz | 145.9 MHz | tt |
+| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 142.0 to 150.5 MHz | tt |
+| f0 against tt, every corner and temperature, extracted | 0.8 to 1.2 | 0.866 to 1.175 | slow 85 C, fast -40 C |
+| Q, every corner and temperature | 0.7 to 1.3 | 0.998 to 1.016 | |
+| Q, 30 mismatch samples | 0.7 to 1.3 | 0.972 to 1.074 | tt |
+| Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 2.36 dB | fast |
+| Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.2 dB | fast |
+| Wake-up to within 1 dB | at most 1000 ns | 399 ns | slow |
+| Supply power, loads included | at most 800 uW | 730 uW | tt |
+| Power-down current with the mixer source | at most 1 uA | 0.014 uA | fast |
+| THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -39.8 dBc | slow |
+| Reference current after a 10 us supply ramp | at least 1 uA | 6.99 uA | slow |
 | Start-up branch current after the ramp | at most 1% | 0.00003% | fast |
-| f0 sigma over mean, 30 samples (stretch) | at most 2% | 2.13%, missed | tt |
-| f0 spread across corners (stretch) | within 10% | 17.6%, missed | |
+| Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.167 uA/mV | fast |
+| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.11% | tt |
+| f0 spread across corners (stretch) | within 10% | 17.5%, missed | |
 | Model f0 against the transistors | at most 5% | not built | |
 
-The THD at slow is the tightest binding margin. The f0 spread follows the spread of the
-`res_high_po` sheet resistance, which alone exceeds the 10% stretch goal. `doc/response.png`
-(written by `make plots` from the same run) shows the AC responses and the wake-up envelopes at
-the three corners.
+The extracted wiring puts 44.5 fF on node A (33.4 fF in the core, 11.1 fF in the outputs) and
+126.7 fF on node B (88.0 and 38.7 fF), from the same run's extraction at tt. The sizing code
+carries those loads, so the schematic alone runs about 10% higher in f0 (161 MHz at tt in
+`signoff sim --schematic`). The drawn blocks' own configurations end SIGNOFF PASS:
+`signoff/core.toml` holds node A's capacitance in the core (230 to 270 fF) and carries the
+planted layout fault, and `signoff/outputs.toml` holds the BP copy's current per um against one
+M2 unit (0.98 to 1.02). `doc/layout.png` (written by `make layout-png`) shows both layouts.
+
+The f0 spread follows the spread of the `res_high_po` sheet resistance, which alone exceeds the
+10% stretch goal. `make crossings` ran the short benches once at the crossings of the
+specification's ranges, and `doc/crossings.md` holds its table, with f0 against VDD at tt
+(2.4% from 1.62 to 1.98 V). Every row holds at every crossing. The worst THD there is
+-38.4 dBc, at ff with high R and C, 1.62 V and -40 C, and the worst ripple 0.256 uA/mV, at ss
+with low R and C, 1.62 V and 85 C.
+`doc/response.png` (written by `make plots` from the same sign-off run) shows the AC responses
+and the wake-up envelopes at the three corners.
 
 ## Sizing
 
 The core is sized by `sizing/`, which sweeps `nfet_01v8` and `pfet_01v8` in ngspice, fits gm, gds,
-Cgs, Cgd and Ids as piecewise polynomials, and solves the devices of the loop from its full
-parasitic transfer function (gds, Cgd, gmb, junctions, VG2's impedance and the cascode source
-nodes). The design choices (currents, lengths, gm/Id and unit counts) are in
+Cgs, Cgd, Ids and VDSsat as piecewise polynomials, reads each capacitor device from its own table
+of capacitance against node voltage, and solves the devices of the loop from its full parasitic
+transfer function (gds, Cgd, gmb, junctions, VG2's impedance, the cascode source nodes and the
+extracted wiring of A and B). M2, its copy and the cascodes are solved at their own source
+voltages. The design choices (currents, lengths, gm/Id, unit counts and wire loads) are in
 `sizing/design.toml`. `xschem/generate.py` types the returned sizes into `core.sch`, `outputs.sch`
 and `bias_mirror.sch`, which are generated files, and a test checks that the committed schematics
-carry the sizes that the code returns.
+carry the sizes that the code returns. The layout scripts read the same sizes.
 
-At tt the code predicts f0 = 150.0 MHz and Q = 1.000, against 148.0 MHz and 0.979 in the sign-off
-run above. Its report (`build/sizing/report.txt`) also checks the plan's own targets, and three of
-them read MISS: the stack margin at fast and 85 C (-5 mV, estimated with VDSsat = 2 Id/gm, although scratch
-schematic runs made while sizing, which are not a project target, showed every device of the
-stack saturated there), the common-gate pair's HD2 at slow (-41.7 dBc
-against -43) and the junction and wire share of C1 and C2 (10.2% against 10%).
+The code aims f0 at 146 MHz on the extracted blocks, through a measured ratio between its model
+and the simulated schematic (`extracted_f0_ratio`), because its model still reads f0 3.7% high
+against the bare schematic for a reason not yet found (`doc/failures.md`). Its report
+(`build/sizing/report.txt`) checks the plan's own targets, and two of them read MISS: the
+junction and wire share of C1 and C2 (26% against 10%, now that the extracted wiring is counted)
+and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-8 mV in the model, 8 mV on
+the schematic).
 
 ## Building and testing
 
