@@ -108,7 +108,8 @@ the pending list, `signoff/pending`, which also names every part of the specific
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
-scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`.
+scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
+full run, on a clean clone with an empty HOME on 8 cores, took 3 min 50 s.
 
 ## Repository
 
