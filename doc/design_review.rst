@@ -197,8 +197,9 @@ was eased.
        estimated. 4 to 9 fF on A is 0.8 to 1.6% of f0, missing from rows bound on the extracted layout.
      - weakens a bench
      - The outputs abut the core, with NA and IN on pins at the shared edge. The top level carries no
-       load on A or B, and the sizing code carries the extracted loads of both cells (46 fF on A
-       and 130 fF on B, far more than the review's estimate).
+       load on A or B, and the sizing code carries the wiring loads of both cells (44.5 fF on A and
+       126.7 fF on B in the extraction of the sign-off run that the README gives, far more than the
+       review's estimate).
      - ``ac`` and ``thd`` on the extracted layout; ``node_a_cap`` and ``bp_copy``
    * - 28
      - The noise figure's band was not defined, and the output density is far from flat.
