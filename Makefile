@@ -10,13 +10,14 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac function wake thd power pd startup supply
+BENCHES := ac function wake thd power pd startup supply model
+OSDI := build/model/viobiq.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sweeps sizing schematics layout layout-png plots typ test pytest signoff \
-	iref-table crossings clean
+.PHONY: all netlists sweeps sizing schematics layout layout-png model plots typ test pytest signoff \
+	iref-table crossings model-records clean
 
-all: netlists sizing typ
+all: netlists sizing model typ
 
 # The project's own Python, so that a new checkout needs only python3 with its venv module
 $(STAMP): requirements.txt
@@ -62,8 +63,15 @@ layout-png: $(LAYOUTS)
 	klayout -zz -rd core=build/gds/core.gds -rd outputs=build/gds/outputs.gds \
 	  -rd out=doc/layout.png -r layout/picture.py
 
+model: $(OSDI)
+
+$(OSDI): model/viobiq.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@
+
 # every bench once at the typical corner
-typ: netlists layout $(STAMP)
+typ: netlists layout model $(STAMP)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/viobiq.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -71,7 +79,7 @@ typ: netlists layout $(STAMP)
 pytest: netlists sizing
 	$(PYTHON) -m pytest -q
 
-signoff: netlists layout $(STAMP)
+signoff: netlists layout model $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -102,6 +110,16 @@ crossings: netlists layout $(STAMP)
 	  done; \
 	done
 	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
+
+# two-tone and THD against amplitude on the model, from a model-bench run at each corner
+# (outside CI); the transistor points use the same run's extracted netlist
+model-records: netlists layout model $(STAMP)
+	@rm -rf build/records/model && mkdir -p build/records/model
+	@for corner in tt slow fast; do \
+	  $(SIGNOFF) sim signoff/viobiq.toml model --corner $$corner --samples 0 || exit 1; \
+	  cp -r build/signoff/viobiq.sim.model/spec/model/$$corner build/records/model/; \
+	done
+	PYTHONPATH=. $(PYTHON) -m model.records build/records/model --out doc
 
 # design values of the reference current for the benches' guard
 iref-table: netlists $(STAMP)
