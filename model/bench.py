@@ -319,7 +319,7 @@ def main(argv=None):
         "f0_err_pct": extract.error_pct(response["f0"], whole["f0"]),
         "q_err_pct": extract.error_pct(response["q"], whole["q"]),
         "gain_err_db": abs(response["gain_db"] - whole["gain_db"]),
-        "thd_err_db": abs(distortion["thd_db"] - whole["thd_db"]),
+        "thd_fit_err_db": abs(distortion["thd_db"] - whole["thd_db"]),
         "model_f0_mhz": response["f0"] / 1e6,
         "circuit_f0_mhz": whole["f0"] / 1e6,
         "predicted_f0_mhz": predicted / 1e6,

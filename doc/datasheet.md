@@ -1,0 +1,143 @@
+# viobiq datasheet
+
+viobiq is a current-mode band-pass (BP) and low-pass (LP) biquad for the IF strip of a
+duty-cycled receiver on SKY130, centred at 150 MHz with a Q near 1. Its only filter capacitors are
+gate capacitances. A constant-gm reference on `res_high_po` sets every transconductance as a
+multiple of 1/R, so the centre frequency follows one kit resistor. The filter takes its signal as
+a current from the preceding mixer and gives both responses as currents sunk from the next stage's
+input mirrors. EN is the only control, and the filter settles within 400 ns of EN rising at every
+corner.
+
+## Block diagram
+
+```
+         +-----------+  VBN,VBP  +-------------+  VPB,VG2,VC1,VC2  +--------+  IN,NA  +---------+
+EN ----->| bias_ref  |---------->| bias_mirror |------------------>|  core  |-------->| outputs |--> BP
+         | beta mult.|<---ENB----| ENB, parks  |-------ENB-------->| M1  M2 |         | cascoded|--> LP
+         +-----------+           +-------------+                   +--------+         +---------+
+                                                IN (mixer, 20 kohm source) --^
+```
+
+The mixer's current enters node B (IN) of a loop of two nfets. M1 is common source from node A
+and returns its current to B, and M2 is common gate from B into A. The BP output is a copy of M2
+five times as wide, and the LP output a copy of M1 at 0.75 times its width, each cascoded.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, the reference of every node capacitor |
+| EN | input | enable, CMOS level; low parks every gate line and stops every branch |
+| IN | input | signal current from the mixer, at IN's own quiescent level |
+| BP | output | band-pass current, sunk from a diode load to VDD |
+| LP | output | low-pass current, sunk from a diode load to VDD |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Source resistance at IN | | 20 | | kohm |
+| Signal at IN, for THD under -35 dBc | | | 5 | uA peak |
+| Load at BP and LP | | `pfet_01v8_lvt` diode, W = 20 um, L = 0.5 um, from VDD | | |
+| EN edge | | from a `sky130_fd_sc_hd__buf_2` | | |
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and
+C, 1.98 V, 85 C). Every figure below comes from one sign-off run, `signoff run
+signoff/viobiq.toml`, with the core and the outputs simulated from their extracted layouts
+(Magic, capacitance only) and the two bias leaves from their schematics with junction areas and
+wire-load estimates. Because two leaves stay schematic, signoff's own table labels each row "on
+the schematic". Model figures come from the `model` bench of the same run. Min and max are taken
+over the three corners, and over -40, 27 and 85 C at each corner where the row says so.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| BP centre frequency | tt | | 145.9 | | MHz | extracted |
+| BP centre frequency | corners at -40, 27 and 85 C | 126.4 | 145.9 | 171.4 | MHz | extracted |
+| BP centre frequency | tt, 30 mismatch samples | 142.0 | | 150.5 | MHz | extracted |
+| Centre-frequency sigma over mean | tt, 30 samples | | 1.11 | | % | extracted |
+| Q | corners at -40, 27 and 85 C | 0.998 | 1.011 | 1.016 | | extracted |
+| Q | tt, 30 mismatch samples | 0.972 | | 1.074 | | extracted |
+| Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.25 | 2.28 | 2.36 | dB | extracted |
+| Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.4 | -17.2 | dB | extracted |
+| THD at BP | 5 uA peak at f0 | -47.8 | -44.2 | -39.8 | dBc | extracted |
+| Wake-up to within 1 dB | 2 uA peak at f0 | 264 | 315 | 399 | ns | extracted |
+| Supply power, loads included | tt, no signal | | 730 | | uW | extracted |
+| Power-down current, with the mixer source | fast | | 0.014 | | uA | extracted |
+| Supply ripple at f0, as input current | | 0.131 | 0.148 | 0.167 | uA/mV | extracted |
+| Reference current after a 10 us ramp | | 6.99 | 9.98 | 14.1 | uA | schematic |
+| IN quiescent level | | 0.254 | 0.349 | 0.453 | V | extracted |
+| BP quiescent current | | 105 | 153 | 219 | uA | extracted |
+| LP quiescent current | | 101 | 147 | 211 | uA | extracted |
+| Model f0 against the circuit | | 1.97 | 1.98 | 2.11 | % | model |
+| Model Q against the circuit | | 4.3 | 4.9 | 5.4 | % | model |
+| Model enable time constant | | 133 | 134 | 141 | ns | model |
+
+The quiescent levels and currents are the operating point of the model bench's whole-circuit run.
+
+## Main curves
+
+![AC responses and wake-up at the three corners](response.png)
+
+`doc/response.png` (written by `make plots` from the sign-off run) gives the BP and LP responses
+and the wake-up envelopes at tt, slow and fast, on the extracted core and outputs.
+
+![THD against input amplitude](thd_amplitude.png)
+
+`doc/thd_amplitude.png` and `doc/thd_amplitude.csv` (written by `make model-records`) give THD
+against the input amplitude from 1 to 40 uA peak on the model at the three corners, with points
+of the whole circuit with its core and outputs extracted at tt and slow. The model and the
+circuit agree within 0.2 dB up to 20 uA, and within 0.6 dB at 40 uA at slow. THD rises 6 dB for
+each doubling of the input, because the distortion is second order.
+
+![Two-tone intermodulation](twotone.png)
+
+`doc/twotone.png` and `doc/twotone.csv` (same target) give the second- and third-order
+products of two tones at f0 - 5 MHz and f0 + 5 MHz on the model. The input intercepts per tone are
+404 uA (IIP2) and 358 uA (IIP3) at tt, 245 and 218 uA at slow, and 615 and 560 uA at fast.
+
+![Layout of the core and the outputs](layout.png)
+
+## Model
+
+`model/viobiq.va` is an OpenVAF Verilog-A model with the top level's ports. It holds nodes A and B
+with gm1, gs2, gB, C1, C2 and the two transcapacitances between them, the copies k and m, a tanh
+compression of the common-gate pair with a second-order term beside it, and an enable state that
+follows a smooth threshold of EN with one time constant and scales the loop and the supply
+current. The `model` bench reads every parameter at each corner from the circuit. The loop's
+figures come from an AC run with A and B held at their own levels, read at the f0 that they
+predict, the compression current and the second-order term are fitted to the THD drive's second
+and third harmonics at 5 uA, and the time constant comes from BP's quiescent current after EN
+rises. The bench then sets the model's own AC response against the whole circuit's at the same
+corner.
+
+## Application notes
+
+**Mixer interface.** IN sits at its own quiescent level, 0.25 V at slow to 0.45 V at fast. The
+mixer's source must return to that level so that no DC flows in its 20 kohm, because a DC current
+into IN moves every current of the loop. With EN low, IN should be left at the mixer's level,
+not tied to a rail.
+
+**Load mirror.** BP and LP sink their quiescent current plus the signal, 105 to 219 uA each.
+The next stage's input mirror must be a diode from VDD that leaves the cascoded output room at
+1.62 V. A `pfet_01v8_lvt` diode of W = 20 um and L = 0.5 um does; a plain `pfet_01v8` needs about
+1.2 V and does not.
+
+**Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP
+as 0.13 to 0.17 uA of input current, so VDD should be clean to about 1 mV at f0 for a 5 uA signal.
+
+**Enable timing.** EN may be driven by a standard cell. The filter is settled within 1 dB
+264 ns (fast) to 399 ns (slow) after EN rises, and with EN low it draws 14 nA at fast. The
+receiver's duty cycle should allow 400 ns after EN before the first sample is used.
+
+## Open and missed rows
+
+The stretch row on the centre-frequency spread across corners is missed: 17.5% against 10%,
+because the sheet resistance of `res_high_po` alone moves more than 10% over the corners. Every
+other row of the specification is met. The sizing code's own targets report two misses (the
+parasitic share of C1 and C2 and the BP cascode's room at one crossing), and the README says
+what they are.
