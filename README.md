@@ -28,7 +28,7 @@ test`), in which the core and the outputs are simulated from their extracted lay
 capacitance only) and `bias_ref` and `bias_mirror` from their xschem netlists with junction areas
 and the top level's wire-load estimates. Because two leaves stay schematic, signoff's own table
 prints every row as "met on the schematic"; its notes name the leaves simulated from schematics.
-No figure comes from a model yet. The corners are tt (1.8 V, 27 C), slow (ss, high R and C,
+The model's rows come from the `model` bench of the same run. The corners are tt (1.8 V, 27 C), slow (ss, high R and C,
 1.62 V, -40 C) and fast (ff, low R and C, 1.98 V, 85 C). The rows bound at tt alone (f0 at tt,
 power, mismatch) ran there, power-down ran at fast, and every other row ran at all three corners,
 the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the worst value.
@@ -51,7 +51,8 @@ the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the w
 | Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.167 uA/mV | fast |
 | f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.11% | tt |
 | f0 spread across corners (stretch) | within 10% | 17.5%, missed | |
-| Model f0 against the transistors | at most 5% | not built | |
+| Model f0 against the transistors | at most 5% | 2.11% | fast |
+| Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.91 to 4.93, 0.767 to 0.772 | |
 
 The extracted wiring puts 44.5 fF on node A (33.4 fF in the core, 11.1 fF in the outputs) and
 126.7 fF on node B (88.0 and 38.7 fF), from the same run's extraction at tt. The sizing code
@@ -90,9 +91,21 @@ junction and wire share of C1 and C2 (26% against 10%, now that the extracted wi
 and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-8 mV in the model, 8 mV on
 the schematic).
 
+## Model
+
+`model/viobiq.va` is the Verilog-A model, compiled by OpenVAF. The `model` bench
+(`model/bench.py`) reads its parameters from the circuit at each corner: gm1, gs2, gB, C1, C2 and
+the transcapacitances between A and B from an AC run with both nodes held at their own levels,
+the copies k and m from the output currents in that run, the compression current and the
+second-order term from a fit to the THD drive's harmonics, and the enable's time constant from
+BP's current after EN rises. Its f0 then comes from the model's own AC run, 2.0 to 2.1% above the
+circuit's at the three corners, and its Q is 4 to 5% low. The planted fault
+`tests/faults/cascode_lines.patch` swaps the core's cascode lines and is caught through the model's
+LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
+
 ## Building and testing
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+The project needs ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, the SKY130 PDK under `$PDK_ROOT`, Python 3
 with its `venv` module, and `signoff`, the sign-off command of this design flow. `make` creates its
 own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib and pytest)
 and puts it first on `PATH` for every step, so a new checkout needs nothing else. Only a last line
@@ -106,6 +119,8 @@ the pending list, `signoff/pending`, which also names every part of the specific
 | `make layout` | draws the core and the outputs with Magic from the sizing output into `build/gds/` |
 | `make layout-png` | writes `doc/layout.png` from the drawn blocks with KLayout |
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
+| `make model` | compiles `model/viobiq.va` with OpenVAF into `build/model/viobiq.osdi` |
+| `make model-records` | runs the model bench at tt, slow and fast, then the two-tone and THD-against-amplitude records (outside CI) |
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
@@ -122,6 +137,7 @@ full run, on a clean clone with an empty HOME on 8 cores, took 3 min 50 s.
 | `sizing/` | device sweeps, fits and the sizing of the core from its parasitic transfer function |
 | `layout/` | the Magic Tcl scripts of the core and the outputs, and the layout picture's script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `model/` | the Verilog-A model, its bench and its records |
 | `crossings/` | the crossing corners and the stack rows, which `make crossings` runs outside CI |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the datasheet, the design review table, the design failures met so far, and the records' CSV files and plots |

@@ -101,3 +101,14 @@ extractions of single generated devices, which the project does not keep.
 | Units landed off their row | `move by` with micron values moved the selection in y alone | Units are placed with `move to` at the corner of their paint |
 | f0 of 129.4 MHz at tt in the first cut | 68 fF of extracted capacitance on node A in the core, 16 fF of it to node B from NA's and IN's margin columns 0.3 um apart, and 16 fF in the outputs, against the 5 fF that the sizing assumes | NA's column stands 1.2 um clear of IN's and next to the rows, NA's track comes first in each channel with a free track beside it, A's devices fill the first two rows, gates are strapped from their bottom contacts, A's straps sit low in the fingers, and A's drain fingers keep only their local interconnect. A then carries 33.4 fF in the core and 13.0 fF in the outputs, and f0 is 133.3 MHz |
 | f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), and the sizing counts neither that nor the wiring | Open. The sizing must carry the extracted loads (node A 46 fF, node B 130 fF, both cells together) in place of its 5 fF and 10 fF estimates |
+
+## Model
+
+Figures in this section come from the `model` bench, run by `signoff sim signoff/viobiq.toml
+model` on the extracted core and outputs, and by the same bench's script on netlists patched by
+hand in a scratch folder at fast.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's Q read 0.85 against the circuit's 1.01 at tt (15.6% low), with f0 within 2.2% | The open-loop bench shows -60 fF and +34 fF of transcapacitance between A and B (the Cgd paths of M1 and M2C), which add 7.4 degrees of phase lag to the loop at f0 | The model carries both transcapacitances, read at f0 like C1 and C2. Q is now 4.3 to 5.4% low and f0 2.0 to 2.1% high |
+| None of three circuit slips moved the model's f0 error beyond 2.4%: the core's VC1 and VC2 swapped at the top level, the outputs' VG2 and VC2 swapped, and VC2's decoupling devices with their gates on VSS | The model takes every loop figure from the circuit at the same corner, so it follows any change of the loop that stays a two-node resonance | The planted fault swaps the core's cascode lines, which moves the LP copy ratio that the model reads from 0.767 to 0.544. It is caught by the project row `model_lp_copy` (0.7 to 0.8) |
