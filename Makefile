@@ -103,6 +103,23 @@ crossings: netlists layout $(STAMP)
 	done
 	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
 
+# the noise and supply-rejection records at the sign-off's corners, outside CI. A corner that
+# fails is left for meas.records to list with its reason, so the loop goes on past it.
+RECORD_CORNERS := tt slow fast
+
+.PHONY: noise psrr
+
+noise psrr: netlists layout $(STAMP)
+	@rm -rf build/records/$@ && mkdir -p build/records/$@
+	@for corner in $(RECORD_CORNERS); do \
+	  echo "$@ $$corner"; \
+	  rm -rf build/signoff/records.sim.$@; \
+	  $(SIGNOFF) sim records/records.toml $@ --corner $$corner --samples 0 \
+	    > build/records/$@/$$corner.log 2>&1 || true; \
+	  cp -r build/signoff/records.sim.$@/spec/$@/$$corner build/records/$@/ 2>/dev/null || true; \
+	done
+	$(PYTHON) -m meas.records $@ build/records/$@
+
 # design values of the reference current for the benches' guard
 iref-table: netlists $(STAMP)
 	$(PYTHON) -m meas.iref_table
