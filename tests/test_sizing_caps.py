@@ -53,7 +53,7 @@ def test_capacitor_log_reads_magnitudes(tmp_path):
     log.write_text("\n".join(["noise line"] + lines) + "\n")
     rows = read_cap_log(log)
     assert rows.shape == (len(lines), len(CAP_COLUMNS))
-    assert rows[1][4] == pytest.approx(2e-13)
+    assert rows[1][4] == pytest.approx(2e-13, rel=1e-6)
 
 
 def test_accumulation_device_on_b():
