@@ -73,11 +73,17 @@ over the three corners, and over -40, 27 and 85 C at each corner where the row s
 | IN quiescent level | | 0.254 | 0.349 | 0.453 | V | extracted |
 | BP quiescent current | | 105 | 153 | 219 | uA | extracted |
 | LP quiescent current | | 101 | 147 | 211 | uA | extracted |
+| Input-referred noise density at f0 | .noise estimate | 18.8 | 22.8 | 26.8 | pA/rtHz | extracted |
+| BP output noise, f0/1.6 to 1.6 f0 | .noise estimate | 170 | 215 | 264 | nA rms | extracted |
+| In-band signal-to-noise ratio | 5 uA peak at f0 | 21.1 | 23.1 | 25.3 | dB | extracted |
 | Model f0 against the circuit | | 1.97 | 1.98 | 2.11 | % | model |
 | Model Q against the circuit | | 4.3 | 4.9 | 5.4 | % | model |
 | Model enable time constant | | 133 | 134 | 141 | ns | model |
 
 The quiescent levels and currents are the operating point of the model bench's whole-circuit run.
+The noise rows come from `make noise`, an estimate from ngspice `.noise` of the whole circuit,
+because ngspice's devices are silent in a transient. The 20 kohm source alone gives 0.80 to
+0.99 pA/rtHz, so the filter's own devices set the noise, M2 first.
 
 ## Main curves
 
@@ -99,6 +105,18 @@ each doubling of the input, because the distortion is second order.
 `doc/twotone.png` and `doc/twotone.csv` (same target) give the second- and third-order
 products of two tones at f0 - 5 MHz and f0 + 5 MHz on the model. The input intercepts per tone are
 404 uA (IIP2) and 358 uA (IIP3) at tt, 245 and 218 uA at slow, and 615 and 560 uA at fast.
+
+![Input-referred noise](noise.png)
+
+`doc/noise.png` and `doc/noise.csv` (written by `make noise`) give the input-referred and BP output
+noise densities at the three corners.
+
+![Supply rejection](psrr.png)
+
+`doc/psrr.png` and `doc/psrr.csv` (written by `make psrr`) give the input current that 1 mV of VDD
+ripple equals at BP, from 1 MHz to 1 GHz at the three corners. It is 0.13 to 0.17 uA/mV at f0 and
+rises to 0.32 to 0.36 uA/mV at the upper edge of the band, 1.6 f0. Below the band the BP gain
+falls, so a ripple there reads as a larger input current.
 
 ![Layout of the core and the outputs](layout.png)
 
@@ -128,7 +146,8 @@ The next stage's input mirror must be a diode from VDD that leaves the cascoded 
 1.2 V and does not.
 
 **Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP
-as 0.13 to 0.17 uA of input current, so VDD should be clean to about 1 mV at f0 for a 5 uA signal.
+as 0.13 to 0.17 uA of input current, and 0.36 uA at worst at the band's upper edge, so VDD
+should be clean to about 1 mV in the band for a 5 uA signal.
 
 **Enable timing.** EN may be driven by a standard cell. The filter is settled within 1 dB
 264 ns (fast) to 399 ns (slow) after EN rises, and with EN low it draws 14 nA at fast. The
