@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Types out core.sch, outputs.sch and bias_mirror.sch from the sizing code's output."""
+"""Draws core.sch, outputs.sch and bias_mirror.sch from the sizing code's output."""
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -27,22 +28,36 @@ AREA = {
     "nrs": "'0.29 / W'",
 }
 
+# The three-terminal kit symbols netlist the body from their body property in the same place as
+# the four-terminal ones, so the device lines do not change and no body label is drawn. Gate
+# capacitors keep the body pin, which sits on the wire that shorts their diffusions.
 SYMBOL = {
-    "n": ("sky130_fd_pr/nfet_01v8.sym", "nfet_01v8"),
-    "p": ("sky130_fd_pr/pfet_01v8.sym", "pfet_01v8"),
+    "n": ("sky130_fd_pr/nfet3_01v8.sym", "nfet_01v8"),
+    "p": ("sky130_fd_pr/pfet3_01v8.sym", "pfet_01v8"),
     "r": ("sky130_fd_pr/res_high_po_0p35.sym", "res_high_po_0p35"),
 }
+BODY_PIN_SYMBOL = {"n": "sky130_fd_pr/nfet_01v8.sym", "p": "sky130_fd_pr/pfet_01v8.sym"}
 KIND = {model: kind for kind, (_, model) in SYMBOL.items()}
 
-# pin offsets of the kit symbols at rotation 0
+# pin offsets of the kit symbols
 PINS = {
-    "n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "p": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30)},
+    "p": {"S": (20, -30), "G": (-20, 0), "D": (20, 30)},
     "r": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
 }
+PORT_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
+
+PITCH = 160
+CAP_COLUMN = 180
+CAP_ROW = 80
+NOTE_SIZE = 0.2
 
 
 class SizesError(Exception):
+    pass
+
+
+class DrawingError(Exception):
     pass
 
 
@@ -50,66 +65,224 @@ def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+@dataclass
+class Device:
+    kind: str
+    name: str
+    nets: dict
+    reason: str
+    size: dict
+
+
 class Sheet:
     def __init__(self, name, title):
         self.name = name
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}",
-                      "E {}"]
-        self.labels = 0
+        self.body = []
+        self.wires = []
+        self.points = []
         self.ports = []
-        self.text(-400, -560, title, 0.35)
-        self.text(-400, -500, NOTICE, 0.25)
+        self.labels = 0
+        self.title = title
 
-    def port(self, kind, net):
-        self.ports.append((kind, net))
+    def text(self, x, y, body, size=NOTE_SIZE):
+        self.body.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def text(self, x, y, body, size=0.2):
-        self.lines.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
+    def wire(self, net, *points):
+        for start, end in zip(points, points[1:]):
+            if start[0] != end[0] and start[1] != end[1]:
+                raise DrawingError(f"{self.name}: slanted wire {start} {end} on {net}")
+            if start != end:
+                self.wires.append((start, end, net))
 
-    def label(self, x, y, net, left):
+    def label(self, point, net, left=True):
         self.labels += 1
         flip = 0 if left else 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
+        self.body.append(f"C {{lab_pin.sym}} {point[0]} {point[1]} 0 {flip} "
+                         f"{{name=l{self.labels} lab={net}}}")
+        self.points.append((point, net, f"label {net}"))
 
-    def device(self, device, x, y):
-        kind, name, nets, note, size = device
-        symbol, model = SYMBOL[kind]
-        if kind == "r":
-            attributes = f"name={name} L={number(size['l'])} model={model} spiceprefix=X mult=1"
+    def gate_label(self, pin, net):
+        """Short lead from a gate to the label that names its line."""
+        end = (pin[0] - 30, pin[1])
+        self.wire(net, pin, end)
+        self.label(end, net)
+
+    def port(self, kind, net, point, left=True):
+        """Pin of the cell, pointing off the sheet on its own side."""
+        flip = int((kind == "in") != left)
+        self.ports.append((kind, net, point, flip))
+        self.points.append((point, net, f"pin {net}"))
+
+    def place(self, device, x, y, body_pin=False):
+        symbol, model = SYMBOL[device.kind]
+        pins = dict(PINS[device.kind])
+        body = f" body={device.nets['B']}"
+        if body_pin:
+            symbol = BODY_PIN_SYMBOL[device.kind]
+            pins["B"] = (20, 0)
+            body = ""
+        size = device.size
+        if device.kind == "r":
+            attributes = (f"name={device.name} L={number(size['l'])} model={model} "
+                          f"spiceprefix=X mult=1")
         else:
-            attributes = (f"name={name} W={number(size['w'])} L={number(size['l'])} "
-                          f"nf={size.get('nf', 1)} mult=1 model={model} spiceprefix=X\n"
+            attributes = (f"name={device.name} W={number(size['w'])} L={number(size['l'])} "
+                          f"nf={size.get('nf', 1)} mult=1{body} model={model} spiceprefix=X\n"
                           + "\n".join(f'{key}="{value}"' for key, value in AREA.items())
                           + " sa=0 sb=0 sd=0")
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
-        for pin, (dx, dy) in PINS[kind].items():
-            self.label(x + dx, y + dy, nets[pin], left=pin == "G" or (kind == "r" and pin == "B"))
-        self.text(x - 60, y + 45, note, 0.18)
+        self.body.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
+        for pin, (dx, dy) in pins.items():
+            pins[pin] = (x + dx, y + dy)
+            self.points.append((pins[pin], device.nets[pin], f"{device.name}:{pin}"))
+        return pins
 
-    def place(self, rows, dx=360, dy=260, columns=6):
-        """Rows of devices, each row wrapped at the given number of columns."""
-        line = 0
-        for row in rows:
-            for index, device in enumerate(row):
-                self.device(device, dx * (index % columns), dy * (line + index // columns))
-            line += (len(row) + columns - 1) // columns
+    def single(self, device, x, y):
+        """One device with its reason under its size."""
+        pins = self.place(device, x, y)
+        self.text(x + 30, y + 28, device.reason)
+        return pins
+
+    def row(self, devices, x, y, note_right=False):
+        """Identical units side by side, joined by buses across their terminals."""
+        top, bottom = ("D", "S") if devices[0].kind == "n" else ("S", "D")
+        if len(devices) == 1:
+            pins = self.single(devices[0], x, y)
+            return {"top": pins[top], "bottom": pins[bottom], "gate": pins["G"],
+                    "top_end": pins[top], "gate_end": pins["G"]}
+        last = x + PITCH * (len(devices) - 1)
+        for index, device in enumerate(devices):
+            pins = self.place(device, x + PITCH * index, y)
+            self.wire(device.nets[top], pins[top], (pins[top][0], y - 50))
+            self.wire(device.nets[bottom], pins[bottom], (pins[bottom][0], y + 50))
+            self.wire(device.nets["G"], pins["G"], (pins["G"][0], y + 80))
+        first = devices[0]
+        self.wire(first.nets[top], (x + 20, y - 50), (last + 20, y - 50))
+        self.wire(first.nets[bottom], (x + 20, y + 50), (last + 20, y + 50))
+        self.wire(first.nets["G"], (x - 20, y + 80), (last - 20, y + 80))
+        note = f"{first.name} to {devices[-1].name}: {first.reason}"
+        if note_right:
+            self.text(last + 130, y - 8, note)
+        else:
+            self.text(x + 30, y + 95, note)
+        return {"top": (x + 20, y - 50), "bottom": (x + 20, y + 50), "gate": (x - 20, y + 80),
+                "top_end": (last + 20, y - 50), "gate_end": (last - 20, y + 80)}
+
+    def capacitors(self, devices, node, rail_y, per_column, note=None):
+        """Gate-capacitor units in columns hanging from a node, diffusions shorted to VSS."""
+        x0, y0 = node
+        net = devices[0].nets["G"]
+        columns = [devices[start:start + per_column]
+                   for start in range(0, len(devices), per_column)]
+        for index, column in enumerate(columns):
+            bus = x0 + CAP_COLUMN * index
+            x = bus + 40
+            for row, device in enumerate(column):
+                y = y0 + 70 + CAP_ROW * row
+                pins = self.place(device, x, y, body_pin=True)
+                self.wire(net, (bus, y), pins["G"])
+                self.wire("VSS", pins["D"], pins["S"])
+                if row:
+                    self.wire("VSS", (x + 20, y - CAP_ROW + 30), pins["D"])
+            self.wire(net, (bus, y0), (bus, y))
+            self.wire("VSS", pins["S"], (x + 20, rail_y))
+        self.wire(net, node, (x0 + CAP_COLUMN * (len(columns) - 1), y0))
+        first = devices[0]
+        name = first.name if len(devices) == 1 else f"{first.name} to {devices[-1].name}"
+        note = note or (bus + 170, y0 + 40)
+        body = f"{name}: {first.reason}"
+        self.text(*note, body)
+        return note[0] + width(body)
+
+    def _split(self):
+        """Break each wire wherever another wire ends or a pin sits on it."""
+        marks = {point for point, _, _ in self.points}
+        for start, end, _ in self.wires:
+            marks.update((start, end))
+        pieces = []
+        for start, end, net in self.wires:
+            inner = sorted(point for point in marks
+                           if point not in (start, end) and _on(point, start, end))
+            ordered = sorted([start, *inner, end], reverse=start > end)
+            pieces.extend((a, b, net) for a, b in zip(ordered, ordered[1:]))
+        return pieces
+
+    def check(self):
+        """Nets of the drawing as xschem joins them, against the nets each pin was meant for."""
+        wires = self._split()
+        parent = {}
+
+        def root(point):
+            parent.setdefault(point, point)
+            while parent[point] != point:
+                parent[point] = parent[parent[point]]
+                point = parent[point]
+            return point
+
+        for start, end, _ in wires:
+            parent[root(start)] = root(end)
+        named = {}
+        problems = []
+        for start, _, net in wires:
+            named.setdefault(root(start), set()).add(net)
+        for point, net, what in self.points:
+            named.setdefault(root(point), set()).add(net)
+        for group, nets in named.items():
+            if len(nets) > 1:
+                problems.append(f"{self.name}: nets {', '.join(sorted(nets))} drawn together "
+                                f"at {group}")
+
+        # xschem names a net only from a label or a pin on it, else it makes up netN
+        labelled = {root(point) for point, _, what in self.points
+                    if what.startswith(("label", "pin"))}
+        for point, net, what in self.points:
+            if root(point) not in labelled:
+                problems.append(f"{self.name}: {what} on {net} has no label or pin")
+        if problems:
+            raise DrawingError("; ".join(sorted(set(problems))))
+        return wires
 
     def write(self, folder):
-        body = list(self.lines)
+        wires = self.check()
+        lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}",
+                 "E {}"]
 
         # the .subckt port order is the order of the pin instances
-        for index, (kind, net) in enumerate(self.ports):
-            symbol = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
-            body.insert(6 + index, f"C {{{symbol}}} -400 {-400 + 40 * index} 0 0 "
-                                   f"{{name=p{index + 1} lab={net}}}")
+        for index, (kind, net, (x, y), flip) in enumerate(self.ports):
+            lines.append(f"C {{{PORT_SYMBOL[kind]}}} {x} {y} 0 {flip} "
+                         f"{{name=p{index + 1} lab={net}}}")
+        left, top = self.corner()
+        lines.append(f"T {{{self.title}}} {left} {top - 120} 0 0 0.4 0.4 {{}}")
+        lines.append(f"T {{{NOTICE}}} {left} {top - 70} 0 0 0.25 0.25 {{}}")
+        for (x1, y1), (x2, y2), net in wires:
+            lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+        lines.extend(self.body)
         path = Path(folder) / f"{self.name}.sch"
-        path.write_text("\n".join(body) + "\n")
+        path.write_text("\n".join(lines) + "\n")
         return path
 
+    def corner(self):
+        xs = [point[0] for point, _, _ in self.points]
+        ys = [point[1] for point, _, _ in self.points]
+        return min(xs), min(ys)
 
-def table_size(entry):
+
+def width(text, size=NOTE_SIZE):
+    """Rough length of a text on the sheet, for spacing."""
+    return int(len(text) * size * 31) + 10
+
+
+def _on(point, start, end):
+    (x, y), (x1, y1), (x2, y2) = point, start, end
+    if x1 == x2 == x:
+        return min(y1, y2) <= y <= max(y1, y2)
+    if y1 == y2 == y:
+        return min(x1, x2) <= x <= max(x1, x2)
+    return False
+
+
+def fixed(entry, name, nets, reason):
     kind, w, l, nf = entry
-    return kind, {"w": w, "l": l, "nf": nf}
+    return Device(kind, name, nets, reason, {"w": w, "l": l, "nf": nf})
 
 
 class Sizes:
@@ -128,88 +301,261 @@ class Sizes:
             raise SizesError(f"{name}: no symbol for model {entry['model']}")
         return entry
 
-    def kind(self, name):
-        return KIND[self[name]["model"]]
-
-    def units(self, name, nets, note):
-        """One device per instance that the sizing lists, each with the reason beside it."""
+    def units(self, name, nets, note=""):
+        """One device per instance that the sizing lists, each carrying its reason."""
         entry = self[name]
         count = len(entry["instances"])
         reason = entry["reason"] + (f", {count} units" if count > 1 else "")
         if note:
             reason += f", {note}"
-        return [(self.kind(name), instance, nets, reason, entry) for instance in entry["instances"]]
+        kind = KIND[entry["model"]]
+        return [Device(kind, instance, nets, reason, entry) for instance in entry["instances"]]
+
+    def one(self, name, nets, note=""):
+        devices = self.units(name, nets, note)
+        if len(devices) != 1:
+            raise SizesError(f"{name}: {len(devices)} instances where the drawing has one")
+        return devices[0]
+
+
+def nfet(drain, gate, source, body="VSS"):
+    return {"D": drain, "G": gate, "S": source, "B": body}
+
+
+def pfet(drain, gate, source, body="VDD"):
+    return {"D": drain, "G": gate, "S": source, "B": body}
 
 
 def core(sizes):
     sheet = Sheet("core", "core: M1 and M2 loop with cascodes, bias sources and gate capacitors")
+    top, bottom = 0, 1120
+    node_a, node_b = 170, 420
+    left, column_b = 0, 700
+    column_a = column_b + 4 * PITCH + 220
+    feedback = column_a - 140
+
+    mb2 = sizes.one("MB2", pfet("IN", "VPB", "VDD"), "mirrors VPB")
+    mb1 = sizes.one("MB1", pfet("NA", "VPB", "VDD"), "mirrors VPB")
+    m1c = sizes.one("M1C", nfet("IN", "VC1", "D1"))
+    m1 = sizes.units("M1", nfet("D1", "NA", "VSS"), "short L lifts V(A)")
+    m2c = sizes.one("M2C", nfet("NA", "VC2", "D2"), "keeps VC2 low")
+    m2 = sizes.units("M2", nfet("D2", "VG2", "IN"), "long L for low HD2")
+    park = fixed(PARK_CORE, "MPARK", nfet("NA", "ENB", "VSS"), "parks A, minimum size")
+    ca = sizes.units("CA", nfet("VSS", "NA", "VSS"), "gate on A")
+    cb = sizes.units("CB", pfet("VSS", "IN", "VSS", body="VSS"), "gate on B, own well on VSS")
+    cg = sizes.units("CG", nfet("VSS", "VG2", "VSS"))
+
+    # node B: the input, its capacitors and MB2 over the M1 cascode stack
+    sheet.wire("IN", (left, node_b), (column_b, node_b))
+    sheet.capacitors(cb, (left + 120, node_b), bottom, 4, note=(left + 130, node_b - 60))
+    x = column_b - 20
+    pins = sheet.single(mb2, x, 80)
+    sheet.wire("VDD", (column_b, top), pins["S"])
+    sheet.wire("IN", pins["D"], (column_b, node_b))
+    sheet.wire("VPB", (left, 80), pins["G"])
+    vpb = (pins["G"][0] - 40, 80)
+    pins = sheet.single(m1c, x, 510)
+    sheet.wire("IN", (column_b, node_b), pins["D"])
+    sheet.gate_label(pins["G"], "VC1")
+    row = sheet.row(m1, x, 620)
+    sheet.wire("D1", pins["S"], row["top"])
+    sheet.label(row["top_end"], "D1", left=False)
+    sheet.wire("VSS", row["bottom"], (column_b, bottom))
+    m1_gates = row["gate_end"]
+
+    # node A: MB1 over the M2 cascode stack, whose sources land on B
+    x = column_a - 20
+    pins = sheet.single(mb1, x, 80)
+    sheet.wire("VDD", (column_a, top), pins["S"])
+    sheet.wire("NA", pins["D"], (column_a, node_a))
+    sheet.wire("VPB", vpb, (vpb[0], 30), (pins["G"][0] - 40, 30), (pins["G"][0] - 40, 80),
+               pins["G"])
+    pins = sheet.single(m2c, x, 260)
+    sheet.wire("NA", (column_a, node_a), pins["D"])
+    sheet.gate_label(pins["G"], "VC2")
+    row = sheet.row(m2, x, 370, note_right=True)
+    sheet.wire("D2", pins["S"], row["top"])
+    sheet.label(row["top_end"], "D2", left=False)
+    sheet.wire("IN", (column_b, node_b), row["bottom"])
+    sheet.label(row["gate"], "VG2")
+
+    # A drives the M1 gates back across B
+    sheet.wire("NA", (column_a, node_a), (feedback, node_a), (feedback, m1_gates[1]), m1_gates)
+
+    # VG2's capacitors under the M2 gate bus
+    x = row["gate_end"][0] + 60
+    sheet.wire("VG2", row["gate_end"], (x, row["gate_end"][1]))
+    x = sheet.capacitors(cg, (x, row["gate_end"][1]), bottom, 7) + 60
+
+    # node A's capacitors, its park and its pin
+    sheet.wire("NA", (column_a, node_a), (x, node_a))
+    sheet.capacitors(ca, (x, node_a), bottom, 2, note=(x, node_a - 50))
+    x += 300
+    pins = sheet.single(park, x, 260)
+    sheet.wire("NA", (pins["D"][0], node_a), pins["D"])
+    sheet.wire("VSS", pins["S"], (pins["S"][0], bottom))
+    sheet.gate_label(pins["G"], "ENB")
+    right = x + 300
+    sheet.wire("NA", (column_a, node_a), (right, node_a))
+
+    # rails and pins
+    sheet.wire("VDD", (left, top), (right - 100, top))
+    sheet.wire("VSS", (left, bottom), (right - 100, bottom))
+    places = {"VDD": (left, top), "VSS": (left, bottom), "IN": (left, node_b),
+              "VPB": (left, 80), "ENB": (left, 150), "VG2": (left, 200), "VC1": (left, 250),
+              "VC2": (left, 300)}
     for kind, net in [("io", "VDD"), ("io", "VSS"), ("in", "ENB"), ("io", "IN"), ("io", "NA"),
                       ("in", "VPB"), ("in", "VG2"), ("in", "VC1"), ("in", "VC2")]:
-        sheet.port(kind, net)
-    kind, park = table_size(PARK_CORE)
-    loop = (sizes.units("M1", {"D": "D1", "G": "NA", "S": "VSS", "B": "VSS"}, "short L lifts V(A)")
-            + sizes.units("M1C", {"D": "IN", "G": "VC1", "S": "D1", "B": "VSS"}, "")
-            + sizes.units("M2", {"D": "D2", "G": "VG2", "S": "IN", "B": "VSS"}, "long L for low HD2")
-            + sizes.units("M2C", {"D": "NA", "G": "VC2", "S": "D2", "B": "VSS"}, "keeps VC2 low")
-            + sizes.units("MB1", {"S": "VDD", "G": "VPB", "D": "NA", "B": "VDD"}, "mirrors VPB")
-            + sizes.units("MB2", {"S": "VDD", "G": "VPB", "D": "IN", "B": "VDD"}, "mirrors VPB")
-            + [(kind, "MPARK", {"D": "NA", "G": "ENB", "S": "VSS", "B": "VSS"},
-                "parks A, minimum size", park)])
-    capacitors = (sizes.units("CA", {"D": "VSS", "G": "NA", "S": "VSS", "B": "VSS"}, "gate on A")
-                  + sizes.units("CB", {"D": "VSS", "G": "IN", "S": "VSS", "B": "VSS"},
-                                "gate on B, own well on VSS")
-                  + sizes.units("CG", {"D": "VSS", "G": "VG2", "S": "VSS", "B": "VSS"}, ""))
-    sheet.place([loop, capacitors])
+        if net == "NA":
+            sheet.port(kind, net, (right, node_a), left=False)
+        else:
+            sheet.port(kind, net, places[net])
     return sheet
 
 
 def outputs(sizes):
     sheet = Sheet("outputs", "outputs: BP copy of M2 and LP copy of M1, cascoded")
+    band_line, low_line, bottom = 0, 60, 540
+    left, band = 0, 300
+
+    mbpc = sizes.one("MBPC", nfet("BP", "VC2", "DBP"), "M2C fingers")
+    mbp = sizes.units("MBP", nfet("DBP", "VG2", "IN"), "M2 units")
+    mlpc = sizes.one("MLPC", nfet("LP", "VC1", "DLP"), "M1C fingers")
+    mlp = sizes.units("MLP", nfet("DLP", "NA", "VSS"), "M1 units")
+
+    # BP copy: cascode over the M2 units, sources on B
+    x = band - 20
+    pins = sheet.single(mbpc, x, 150)
+    sheet.wire("BP", pins["D"], (band, band_line))
+    sheet.wire("VC2", (left, 150), pins["G"])
+    row = sheet.row(mbp, x, 280)
+    sheet.wire("DBP", pins["S"], row["top"])
+    sheet.label(row["top_end"], "DBP", left=False)
+    sheet.wire("VG2", (left, row["gate"][1]), row["gate"])
+    end = (row["top_end"][0], row["bottom"][1])
+    sheet.wire("IN", end, (end[0], 440), (left, 440))
+
+    # LP copy: cascode over the M1 units, sources on VSS
+    low = end[0] + 200
+    x = low - 20
+    pins = sheet.single(mlpc, x, 150)
+    sheet.wire("LP", pins["D"], (low, low_line))
+    sheet.gate_label(pins["G"], "VC1")
+    row = sheet.row(mlp, x, 280)
+    sheet.wire("DLP", pins["S"], row["top"])
+    sheet.label(row["top_end"], "DLP", left=False)
+    sheet.wire("NA", (left, 480), (low - 80, 480), (low - 80, row["gate"][1]), row["gate"])
+    sheet.wire("VSS", row["bottom"], (low, bottom))
+
+    # outputs, rail and pins
+    right = row["top_end"][0] + 300
+    sheet.wire("BP", (band, band_line), (right, band_line))
+    sheet.wire("LP", (low, low_line), (right, low_line))
+    sheet.wire("VSS", (left, bottom), (right - 100, bottom))
+    places = {"VSS": (left, bottom), "IN": (left, 440), "NA": (left, 480),
+              "VG2": (left, 360), "VC1": (left, 240), "VC2": (left, 150),
+              "BP": (right, band_line), "LP": (right, low_line)}
     for kind, net in [("io", "VSS"), ("io", "IN"), ("in", "NA"), ("in", "VG2"), ("in", "VC1"),
                       ("in", "VC2"), ("out", "BP"), ("out", "LP")]:
-        sheet.port(kind, net)
-    band = (sizes.units("MBP", {"D": "DBP", "G": "VG2", "S": "IN", "B": "VSS"}, "M2 units")
-            + sizes.units("MBPC", {"D": "BP", "G": "VC2", "S": "DBP", "B": "VSS"}, "M2C fingers"))
-    low = (sizes.units("MLP", {"D": "DLP", "G": "NA", "S": "VSS", "B": "VSS"}, "M1 units")
-           + sizes.units("MLPC", {"D": "LP", "G": "VC1", "S": "DLP", "B": "VSS"}, "M1C fingers"))
-    sheet.place([band, low])
+        sheet.port(kind, net, places[net], left=kind != "out")
     return sheet
 
 
 def bias_mirror(sizes):
     sheet = Sheet("bias_mirror",
                   "bias_mirror: EN inverter, gate lines from replicas, parking switches")
+    top, line, bottom = 0, 170, 800
+    left, vbp_bus = 0, 30
+
+    # EN inverter
+    column = 200
+    pins = sheet.single(fixed(MIRROR["MENP"], "MENP", pfet("ENB", "EN", "VDD"),
+                              "ENB inverter, drives parks"), column - 20, 80)
+    sheet.wire("VDD", (column, top), pins["S"])
+    sheet.wire("ENB", pins["D"], (column, line))
+    upper = pins["G"]
+    pins = sheet.single(fixed(MIRROR["MENN"], "MENN", nfet("ENB", "EN", "VSS"),
+                              "ENB inverter, drives parks"), column - 20, 260)
+    sheet.wire("ENB", (column, line), pins["D"])
+    sheet.wire("VSS", pins["S"], (column, bottom))
+    sheet.wire("EN", upper, (column - 60, 80), (column - 60, 260), pins["G"])
+    sheet.wire("EN", (left, line), (column - 60, line))
+    sheet.wire("ENB", (column, line), (column + 80, line))
+    sheet.label((column + 80, line), "ENB", left=False)
+
+    # VPB: pfet diode over the copy of the reference unit, parked at VDD
+    column = 640
+    diode = sizes.one("MPB", pfet("VPB", "VPB", "VDD"), "long for matching")
+    pins = sheet.single(diode, column - 20, 80)
+    sheet.wire("VDD", (column, top), pins["S"])
+    sheet.wire("VPB", pins["D"], (column, line))
+    sheet.wire("VPB", pins["G"], (column - 70, 80), (column - 70, 140), (column, 140))
+    pins = sheet.single(sizes.one("MNPB", nfet("VPB", "VBN", "VSS")), column - 20, 260)
+    sheet.wire("VPB", (column, line), pins["D"])
+    sheet.wire("VSS", pins["S"], (column, bottom))
+    sheet.wire("VBN", (left, 330), (column - 80, 330), (column - 80, 260), pins["G"])
+    park = column + width(diode.reason) + 80
+    pins = sheet.single(fixed(MIRROR["PARK_P"], "MPARK_VPB", pfet("VPB", "EN", "VDD"),
+                              "parks VPB at VDD"), park - 20, 80)
+    sheet.wire("VDD", (park, top), pins["S"])
+    sheet.wire("VPB", pins["D"], (park, line))
+    sheet.gate_label(pins["G"], "EN")
+    sheet.wire("VPB", (column, line), (park + 60, line))
+    sheet.label((park + 60, line), "VPB", left=False)
+
+    # VG2, VC1 and VC2: pfet source into a diode replica over its line resistor
+    column = park + 400
+    gates = []
+    for net, suffix in (("VG2", "G2"), ("VC1", "C1"), ("VC2", "C2")):
+        source = "S" + suffix
+        pins = sheet.single(sizes.one("MS" + suffix, pfet(net, "VBP", "VDD"), "1.25 uA/um"),
+                            column - 20, 80)
+        sheet.wire("VDD", (column, top), pins["S"])
+        sheet.wire(net, pins["D"], (column, line))
+        gates.append(pins["G"])
+        pins = sheet.single(sizes.one("MR" + suffix, nfet(net, net, source), "diode replica"),
+                            column - 20, 260)
+        sheet.wire(net, (column, line), pins["D"])
+        sheet.wire(net, pins["G"], (column - 70, 260), (column - 70, 200), (column, 200))
+        resistor = sizes.one("R" + suffix, {"P": source, "M": "VSS", "B": "VSS"})
+        drain = pins["S"]
+        pins = sheet.single(resistor, column, 390)
+        sheet.wire(source, drain, pins["P"])
+        sheet.label((column, drain[1] + 30), source, left=False)
+        sheet.wire("VSS", pins["M"], (column, bottom))
+        sheet.wire("VSS", pins["B"], (pins["B"][0], pins["M"][1] + 30), (column, pins["M"][1] + 30))
+        park = column + 260
+        pins = sheet.single(fixed(MIRROR["PARK"], "MPARK_" + net, nfet(net, "ENB", "VSS"),
+                                  f"parks {net}"), park - 20, 260)
+        sheet.wire(net, (park, line), pins["D"])
+        sheet.wire("VSS", pins["S"], (park, bottom))
+        sheet.gate_label(pins["G"], "ENB")
+        end = park + 80
+        if net != "VG2":
+            capacitors = sizes.units("CC" + suffix[-1], nfet("VSS", net, "VSS"))
+            end = sheet.capacitors(capacitors, (park + 100, line), bottom, 7,
+                                   note=(park + 60, line - 50)) + 40
+        sheet.wire(net, (column, line), (end, line))
+        if net != "VC2":
+            sheet.label((end, line), net, left=False)
+        column = end + 260
+
+    # VBP feeds the three line sources along the top
+    for gate in gates:
+        sheet.wire("VBP", (gate[0] - 40, vbp_bus), (gate[0] - 40, gate[1]), gate)
+    sheet.wire("VBP", (left, vbp_bus), (gates[-1][0] - 40, vbp_bus))
+
+    # rails and pins
+    right = end
+    sheet.wire("VDD", (left, top), (right - 100, top))
+    sheet.wire("VSS", (left, bottom), (right - 100, bottom))
+    places = {"VDD": (left, top), "VSS": (left, bottom), "EN": (left, line), "VBN": (left, 330),
+              "VBP": (left, vbp_bus), "VC2": (right, line), "ENB": (right, 250),
+              "VPB": (right, 310), "VG2": (right, 370), "VC1": (right, 430)}
     for kind, net in [("io", "VDD"), ("io", "VSS"), ("in", "EN"), ("out", "ENB"), ("in", "VBN"),
                       ("in", "VBP"), ("out", "VPB"), ("out", "VG2"), ("out", "VC1"),
                       ("out", "VC2")]:
-        sheet.port(kind, net)
-
-    def fixed(key, name, nets, note):
-        kind, size = table_size(MIRROR[key])
-        return (kind, name, nets, note, size)
-
-    rows = [
-        [fixed("MENP", "MENP", {"S": "VDD", "G": "EN", "D": "ENB", "B": "VDD"},
-               "ENB inverter, drives parks"),
-         fixed("MENN", "MENN", {"D": "ENB", "G": "EN", "S": "VSS", "B": "VSS"},
-               "ENB inverter, drives parks")],
-        sizes.units("MNPB", {"D": "VPB", "G": "VBN", "S": "VSS", "B": "VSS"}, "")
-        + sizes.units("MPB", {"S": "VDD", "G": "VPB", "D": "VPB", "B": "VDD"}, "long for matching")
-        + [fixed("PARK_P", "MPARK_VPB", {"S": "VDD", "G": "EN", "D": "VPB", "B": "VDD"},
-                 "parks VPB at VDD")],
-    ]
-    for line, suffix in (("VG2", "G2"), ("VC1", "C1"), ("VC2", "C2")):
-        rows.append(sizes.units("MS" + suffix, {"S": "VDD", "G": "VBP", "D": line, "B": "VDD"},
-                                "1.25 uA/um")
-                    + sizes.units("MR" + suffix, {"D": line, "G": line, "S": "S" + suffix,
-                                                  "B": "VSS"}, "diode replica")
-                    + sizes.units("R" + suffix, {"P": "S" + suffix, "M": "VSS", "B": "VSS"}, "")
-                    + [fixed("PARK", "MPARK_" + line, {"D": line, "G": "ENB", "S": "VSS",
-                                                       "B": "VSS"}, f"parks {line}")])
-    for line in ("VC1", "VC2"):
-        rows.append(sizes.units("CC" + line[-1], {"D": "VSS", "G": line, "S": "VSS", "B": "VSS"},
-                                ""))
-    sheet.place(rows, columns=7)
+        sheet.port(kind, net, places[net], left=kind != "out")
     return sheet
 
 
@@ -229,8 +575,13 @@ def main(argv=None):
     try:
         sizes = Sizes(document)
         sheets = [build(sizes) for build in (core, outputs, bias_mirror)]
+        for sheet in sheets:
+            sheet.check()
     except SizesError as error:
         print(f"error: {args.sizes}: {error}", file=sys.stderr)
+        return 1
+    except DrawingError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for sheet in sheets:
