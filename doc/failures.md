@@ -101,3 +101,9 @@ extractions of single generated devices, which the project does not keep.
 | Units landed off their row | `move by` with micron values moved the selection in y alone | Units are placed with `move to` at the corner of their paint |
 | f0 of 129.4 MHz at tt in the first cut | 68 fF of extracted capacitance on node A in the core, 16 fF of it to node B from NA's and IN's margin columns 0.3 um apart, and 16 fF in the outputs, against the 5 fF that the sizing assumes | NA's column stands 1.2 um clear of IN's and next to the rows, NA's track comes first in each channel with a free track beside it, A's devices fill the first two rows, gates are strapped from their bottom contacts, A's straps sit low in the fingers, and A's drain fingers keep only their local interconnect. A then carries 33.4 fF in the core and 13.0 fF in the outputs, and f0 is 133.3 MHz |
 | f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), and the sizing counts neither that nor the wiring | Open. The sizing must carry the extracted loads (node A 46 fF, node B 130 fF, both cells together) in place of its 5 fF and 10 fF estimates |
+
+## Schematics
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first wired drawing of the core and the bias mirror netlisted D1, D2, SG2, SC1 and SC2 as net1, net2 and net3 | xschem names a net only from a label or a pin on it, and ignores the `lab` attribute that a wire carries | Every inner net has a label, and `xschem/generate.py` refuses a drawing in which a device terminal sits on a net with no label or pin |
