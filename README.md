@@ -80,7 +80,8 @@ transfer function (gds, Cgd, gmb, junctions, VG2's impedance, the cascode source
 extracted wiring of A and B). M2, its copy and the cascodes are solved at their own source
 voltages. The design choices (currents, lengths, gm/Id, unit counts and wire loads) are in
 `sizing/design.toml`. `xschem/generate.py` types the returned sizes into `core.sch`, `outputs.sch`
-and `bias_mirror.sch`, which are generated files, and a test checks that the committed schematics
+and `bias_mirror.sch`, which are generated files drawn as circuits (each branch a wired column from
+VDD to VSS, the signal from left to right, repeated units as wired rows), and a test checks that the committed schematics
 carry the sizes that the code returns. The layout scripts read the same sizes.
 
 The code aims f0 at 146 MHz on the extracted blocks, through a measured ratio between its model
@@ -102,6 +103,9 @@ BP's current after EN rises. Its f0 then comes from the model's own AC run, 2.0 
 circuit's at the three corners, and its Q is 4 to 5% low. The planted fault
 `tests/faults/cascode_lines.patch` swaps the core's cascode lines and is caught through the model's
 LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
+
+`bias_ref.sch` is drawn by hand. Its parking switches and its 32 source-resistor strips are still
+joined by labels only, and some labels overlap symbol text.
 
 ## Building and testing
 

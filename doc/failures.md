@@ -112,3 +112,9 @@ hand in a scratch folder at fast.
 |---|---|---|
 | The model's Q read 0.85 against the circuit's 1.01 at tt (15.6% low), with f0 within 2.2% | The open-loop bench shows -60 fF and +34 fF of transcapacitance between A and B (the Cgd paths of M1 and M2C), which add 7.4 degrees of phase lag to the loop at f0 | The model carries both transcapacitances, read at f0 like C1 and C2. Q is now 4.3 to 5.4% low and f0 2.0 to 2.1% high |
 | None of three circuit slips moved the model's f0 error beyond 2.4%: the core's VC1 and VC2 swapped at the top level, the outputs' VG2 and VC2 swapped, and VC2's decoupling devices with their gates on VSS | The model takes every loop figure from the circuit at the same corner, so it follows any change of the loop that stays a two-node resonance | The planted fault swaps the core's cascode lines, which moves the LP copy ratio that the model reads from 0.767 to 0.544. It is caught by the project row `model_lp_copy` (0.7 to 0.8) |
+
+## Schematics
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first wired drawing of the core and the bias mirror netlisted D1, D2, SG2, SC1 and SC2 as net1, net2 and net3 | xschem names a net only from a label or a pin on it, and ignores the `lab` attribute that a wire carries | Every inner net has a label, and `xschem/generate.py` refuses a drawing in which a device terminal sits on a net with no label or pin |
