@@ -36,10 +36,10 @@ the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the w
 | Figure | Limit | Result | Where |
 |---|---|---|---|
 | BP centre frequency, tt, extracted | 135 to 165 MHz | 145.9 MHz | tt |
-| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 142.0 to 150.5 MHz | tt |
+| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 141.8 to 150.5 MHz | tt |
 | f0 against tt, every corner and temperature, extracted | 0.8 to 1.2 | 0.866 to 1.175 | slow 85 C, fast -40 C |
 | Q, every corner and temperature | 0.7 to 1.3 | 0.998 to 1.016 | |
-| Q, 30 mismatch samples | 0.7 to 1.3 | 0.972 to 1.074 | tt |
+| Q, 30 mismatch samples | 0.7 to 1.3 | 0.972 to 1.072 | tt |
 | Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 2.36 dB | fast |
 | Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.2 dB | fast |
 | Wake-up to within 1 dB | at most 1000 ns | 399 ns | slow |
@@ -49,7 +49,7 @@ the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the w
 | Reference current after a 10 us supply ramp | at least 1 uA | 6.99 uA | slow |
 | Start-up branch current after the ramp | at most 1% | 0.00003% | fast |
 | Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.167 uA/mV | fast |
-| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.11% | tt |
+| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.10% | tt |
 | f0 spread across corners (stretch) | within 10% | 17.5%, missed | |
 | Model f0 against the transistors | at most 5% | 2.11% | fast |
 | Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.91 to 4.93, 0.767 to 0.772 | |
@@ -57,7 +57,9 @@ the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the w
 The extracted wiring puts 44.5 fF on node A (33.4 fF in the core, 11.1 fF in the outputs) and
 126.7 fF on node B (88.0 and 38.7 fF), from the same run's extraction at tt. The sizing code
 carries those loads, so the schematic alone runs about 10% higher in f0 (161 MHz at tt in
-`signoff sim --schematic`). The drawn blocks' own configurations end SIGNOFF PASS:
+`signoff sim --schematic`). The mismatch figures changed slightly when the generated schematics were redrawn as circuits,
+because the devices are netlisted in a new order and each draws its own mismatch in turn; the
+device lines themselves are unchanged. The drawn blocks' own configurations end SIGNOFF PASS:
 `signoff/core.toml` holds node A's capacitance in the core (230 to 270 fF) and carries the
 planted layout fault, and `signoff/outputs.toml` holds the BP copy's current per um against one
 M2 unit (0.98 to 1.02). `doc/layout.png` (written by `make layout-png`) shows both layouts.
@@ -128,7 +130,7 @@ the pending list, `signoff/pending`, which also names every part of the specific
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 3 min 50 s.
+full run, on a clean clone with an empty HOME on 8 cores, took 4 min 13 s.
 
 ## Repository
 

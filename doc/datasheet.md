@@ -58,10 +58,10 @@ over the three corners, and over -40, 27 and 85 C at each corner where the row s
 |---|---|---|---|---|---|---|
 | BP centre frequency | tt | | 145.9 | | MHz | extracted |
 | BP centre frequency | corners at -40, 27 and 85 C | 126.4 | 145.9 | 171.4 | MHz | extracted |
-| BP centre frequency | tt, 30 mismatch samples | 142.0 | | 150.5 | MHz | extracted |
-| Centre-frequency sigma over mean | tt, 30 samples | | 1.11 | | % | extracted |
+| BP centre frequency | tt, 30 mismatch samples | 141.8 | | 150.5 | MHz | extracted |
+| Centre-frequency sigma over mean | tt, 30 samples | | 1.10 | | % | extracted |
 | Q | corners at -40, 27 and 85 C | 0.998 | 1.011 | 1.016 | | extracted |
-| Q | tt, 30 mismatch samples | 0.972 | | 1.074 | | extracted |
+| Q | tt, 30 mismatch samples | 0.972 | | 1.072 | | extracted |
 | Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.25 | 2.28 | 2.36 | dB | extracted |
 | Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.4 | -17.2 | dB | extracted |
 | THD at BP | 5 uA peak at f0 | -47.8 | -44.2 | -39.8 | dBc | extracted |
