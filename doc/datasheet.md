@@ -133,6 +133,14 @@ and third harmonics at 5 uA, and the time constant comes from BP's quiescent cur
 rises. The bench then sets the model's own AC response against the whole circuit's at the same
 corner.
 
+The model holds two nodes, so it is good around the band only. Above about 3 f0 the circuit's BP
+response falls faster than the model's (the model reads 1.9 dB above the circuit at 450 MHz, 6.2 dB at 1 GHz and 28 dB at 10 GHz at tt),
+because of the cascodes' source nodes. Its enable is one time constant, matched where BP's
+quiescent current last enters 10% of its final value. The circuit itself waits about 180 ns after EN
+while the reference starts, then overshoots to 208 uA before settling at 153 uA (tt), and the model
+shows neither. These observations come from the model bench's own waveforms at tt in the last CI
+run.
+
 ## Application notes
 
 **Mixer interface.** IN sits at its own quiescent level, 0.25 V at slow to 0.45 V at fast. The
