@@ -9,7 +9,7 @@ STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/filter.spice
 BENCHES := ac function wake thd power pd startup supply model
 OSDI := build/model/viobiq.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -26,6 +26,10 @@ $(STAMP): requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)
+
+# filter is the drawn block: its SPICE level with the two leaves that it holds
+build/netlist/filter.spice: spice/filter.spice build/netlist/core.spice build/netlist/outputs.spice
+	cat $^ > $@
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch
@@ -47,21 +51,20 @@ schematics: sizing
 
 # The drawn blocks follow the sizing output, so a re-size needs only this rerun
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/gds/core.gds build/gds/outputs.gds
+LAYOUTS := build/gds/filter.gds
 
 layout: $(LAYOUTS)
 
 build/sizing/core_sizes.json:
 	$(MAKE) sizing
 
-build/gds/%.gds: layout/%.tcl layout/rows.tcl build/sizing/core_sizes.json build/netlist/%.spice
+build/gds/%.gds: layout/%.tcl layout/draw.tcl build/sizing/core_sizes.json build/netlist/%.spice
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
 layout-png: $(LAYOUTS)
-	klayout -zz -rd core=build/gds/core.gds -rd outputs=build/gds/outputs.gds \
-	  -rd out=doc/layout.png -r layout/picture.py
+	klayout -zz -rd filter=build/gds/filter.gds -rd out=doc/layout.png -r layout/picture.py
 
 model: $(OSDI)
 
@@ -144,3 +147,28 @@ iref-table: netlists $(STAMP)
 
 clean:
 	rm -rf build
+
+# Magic's resistance extraction of the drawn blocks, simulated against sign-off's extraction
+# (outside CI). Each view has its own configuration, so its runs stay in build/rc. signoff sim
+# exits 1 when a row is unmet, which the resistance view may be, so rc.table judges each run by
+# its figures instead.
+RC_CELLS ?= filter
+RC_CONFIG ?= signoff/viobiq.toml
+RC_LEVELS ?=
+RC_LAYOUTS ?= $(RC_CELLS:%=build/gds/%.gds)
+RC_VIEWS := rc short c
+
+.PHONY: rc
+
+rc: netlists $(RC_LAYOUTS) $(STAMP)
+	@rm -rf build/rc && mkdir -p build/rc
+	$(SIGNOFF) extract $(RC_CONFIG) $(RC_CELLS) -j 3 --to build/rc/c --out build/rc/extract
+	$(PYTHON) -m rc.flow build/rc --config $(RC_CONFIG) --cells $(RC_CELLS) --levels $(RC_LEVELS)
+	@for view in $(RC_VIEWS); do \
+	  echo "rc $$view"; \
+	  $(SIGNOFF) sim build/rc/$$view.toml ac function op --corner tt,slow --samples 0 -j 3 \
+	    --out build/rc/sim/$$view > build/rc/$$view.log 2>&1 || true; \
+	done
+	@echo "rc raw"; $(SIGNOFF) sim build/rc/raw.toml ac --corner tt,slow --samples 0 -j 3 \
+	  --out build/rc/sim/raw > build/rc/raw.log 2>&1 || true
+	$(PYTHON) -m rc.table build/rc --config $(RC_CONFIG) --cells $(RC_CELLS) --out doc/rc.md

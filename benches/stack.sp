@@ -36,12 +36,12 @@ echo "probe iref $&iref"
 * device probes need the schematic, whose instance names they use
 let vb = v(in)
 let va = v(xdut.na)
-let vx1 = v(xdut.xcore.d1)
-let vx2 = v(xdut.xcore.d2)
-let sat_m1 = @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m1c = @m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m2 = @m.xdut.xcore.xm2_1.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m2c = @m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
+let vx1 = v(xdut.xfilt.xcore.d1)
+let vx2 = v(xdut.xfilt.xcore.d2)
+let sat_m1 = @m.xdut.xfilt.xcore.xm1_1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m1c = @m.xdut.xfilt.xcore.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m2 = @m.xdut.xfilt.xcore.xm2_1.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m2c = @m.xdut.xfilt.xcore.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
 echo "probe vb $&vb"
 echo "probe va $&va"
 echo "probe vx1 $&vx1"

@@ -1,14 +1,14 @@
-# doc/layout.png: the core and the outputs side by side, from their GDS
+# doc/layout.png: the drawn blocks side by side, from their GDS
 import os
 
 import pya
 
-WIDTH = 1000
-HEIGHT = 560
+WIDTH = 700
+HEIGHT = 1000
 SPACE = 10.0
 
-# core, outputs and out come from klayout's -rd options
-paths = {"core": core, "outputs": outputs}  # noqa: F821
+# filter and out come from klayout's -rd options
+paths = {"filter": filter}  # noqa: F821
 for path in paths.values():
     if not os.path.exists(path):
         raise SystemExit(f"{path} missing")

@@ -11,7 +11,7 @@ from pathlib import Path
 from sizing.kit import SPICEINIT, Corner, model_header
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias_ref", "bias_mirror", "core", "outputs"]
+LEAVES = ["bias_ref", "bias_mirror", "filter"]
 PROCESSES = {"tt": "typ", "ss": "high", "ff": "low"}
 RESCAP = {"typ": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 TEMPS = [-40, 27, 85]

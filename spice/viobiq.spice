@@ -6,8 +6,7 @@
 .subckt viobiq VDD VSS EN IN BP LP
 xref VDD VSS EN ENB VBN VBP bias_ref
 xmir VDD VSS EN ENB VBN VBP VPB VG2 VC1 VC2 bias_mirror
-xcore VDD VSS ENB IN NA VPB VG2 VC1 VC2 core
-xout VSS IN NA VG2 VC1 VC2 BP LP outputs
+xfilt VDD VSS ENB IN NA VPB VG2 VC1 VC2 BP LP filter
 
 * enable, 150 um across the block
 cwenb ENB VSS 15f
