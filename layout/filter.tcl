@@ -48,6 +48,29 @@ proc next_origin {right previous height left} {
     return [expr {$right + 0.3 + $left}]
 }
 
+# A gate capacitor unit: its gate contacted at both ends, which quarters the poly's resistance,
+# and its diffusion tied on met1 to the ring beside it, whose sides carry met1, because the
+# charge returns through the ring and its local interconnect alone is 1 kohm a side. Such rings
+# stand apart, since two cells' contacts on one shared side would not line up.
+# Returns the point where the top gate contact meets met2.
+proc capacitor_unit {geometry} {
+    lassign [dict get $geometry ring] x1 y1 x2 y2
+    foreach column [dict get $geometry columns] {
+        lassign $column x low high
+        set side [expr {$x < ($x1 + $x2) / 2.0 ? $x1 + 0.05 : $x2 - 0.05}]
+        foreach fraction {0.2 0.5 0.8} {
+            set y [expr {$low + $fraction * ($high - $low)}]
+            draw::rect m1 $side [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        }
+    }
+    lassign [lindex [gates_at $geometry top] 0] x top
+    lassign [lindex [gates_at $geometry bottom] 0] x bottom
+    draw::via 1 2 $x [expr {$top + 0.045}]
+    draw::via 1 2 $x [expr {$bottom - 0.045}]
+    draw::vstrap m2 $x [expr {$bottom - 0.045}] [expr {$top + 0.045}] 0.32
+    return [list $x [expr {$top + 0.045}]]
+}
+
 # Half width and height of a device's tap ring, and its bottom below the origin
 proc ring_of {geometry x y} {
     lassign [dict get $geometry ring] x1 y1 x2 y2
@@ -243,8 +266,8 @@ draw::run {
     set lefts [dict create]
     foreach {name device args} {
         MPARK MPARK {viagb 100 topc 1 botc 0}
-        CA_2 CA {viagb 100 topc 1 botc 0}
-        CA_1 CA {viagb 100 topc 1 botc 0}
+        CA_2 CA {viagl 100 viagr 100}
+        CA_1 CA {viagl 100 viagr 100}
     } {
         if {$device eq "MPARK"} {
             set spec [list nfet_01v8 w 1 l 0.15 nf 1 {*}$args]
@@ -255,11 +278,7 @@ draw::run {
         lassign [ring_of $probe 0 0] left below rightside above
         select cell ${name}_probe
         delete
-        if {abs($previous - $below - $above) < 0.001} {
-            set x [expr {$edge + $tap - $rightside}]
-        } else {
-            set x [expr {$edge - 0.3 - $rightside}]
-        }
+        set x [expr {$edge - 0.3 - $rightside}]
         set previous [expr {$below + $above}]
         dict set lefts $name [draw::device $name {*}[lrange $spec 0 0] $x [expr {$cascode_base + $below}] \
                                   {*}[lrange $spec 1 end]]
@@ -304,15 +323,22 @@ draw::run {
     # M2C: D2 rises on met2, A leaves its drains through the stack at na_x
     draw::vstrap m2 $d2_link $track_d2 $source_strap 0.3
     # M1C: D1 rises on met4 past the D2 and LP tracks
+    # two cuts a level at each end, because one via2 and via3 pair is 7 ohm
     foreach x $d1_links {
-        draw::via 2 4 $x $track_d1
-        draw::via 2 4 $x $source_strap
-        draw::vstrap m4 $x $track_d1 $source_strap 0.5
+        foreach offset {-0.2 0.2} {
+            draw::via 2 4 [expr {$x + $offset}] $track_d1
+            draw::via 2 4 [expr {$x + $offset}] $source_strap
+        }
+        draw::vstrap m4 $x $track_d1 $source_strap 0.9
+        draw::hstrap m2 [expr {$x - 0.385}] [expr {$x + 0.385}] $source_strap 0.4
     }
     foreach x $dlp_links {
-        draw::via 3 4 $x $track_dlp
-        draw::via 2 4 $x $source_strap
-        draw::vstrap m4 $x $track_dlp $source_strap 0.5
+        foreach offset {-0.2 0.2} {
+            draw::via 3 4 [expr {$x + $offset}] $track_dlp
+            draw::via 2 4 [expr {$x + $offset}] $source_strap
+        }
+        draw::vstrap m4 $x $track_dlp $source_strap 0.9
+        draw::hstrap m2 [expr {$x - 0.385}] [expr {$x + 0.385}] $source_strap 0.4
     }
     foreach x $dbp_links {
         draw::via 2 3 $x $source_strap
@@ -321,8 +347,9 @@ draw::run {
 
     # gate lines of the cascodes
     set vc_low [expr {$cascode_base + 0.55}]
-    set vc1_y 20.0
-    set vc2_y 20.8
+    set na_bus [expr {max([lindex [dict get $m2c ring] 3], [lindex [dict get $lefts CA_1 ring] 3]) + 0.2}]
+    set vc1_y [expr {$na_bus + 0.75}]
+    set vc2_y [expr {$na_bus + 1.55}]
     foreach {name line pick} {M2C VC2 1 M1C VC1 3 MLPC VC1 1 MBPC VC2 6} {
         set geometry [dict get $placed $name]
         set bottom [gates_at $geometry bottom]
@@ -362,16 +389,9 @@ draw::run {
     draw::hstrap m4 [expr {$lp_x - 0.25}] [expr {$row_right + 0.5}] $mlpc_drain 0.6
 
     # A's capacitors: sources and drains on the strip, gates on the A bus
-    set na_bus [expr {[lindex [dict get $m2c ring] 3] + 0.2}]
     foreach name {CA_1 CA_2} {
-        set geometry [dict get $lefts $name]
-        foreach index {0 1} {
-            lassign [column $geometry $index] x low high
-            draw::rect m1 [expr {$x - 0.115}] [expr {$cascode_base + 0.1}] [expr {$x + 0.115}] [expr {$low + 0.1}]
-        }
-        lassign [lindex [gates_at $geometry top] 0] gate_x gate_y
-        draw::via 1 2 $gate_x [expr {$gate_y + 0.045}]
-        draw::vstrap m2 $gate_x [expr {$gate_y + 0.045}] $na_bus 0.32
+        lassign [capacitor_unit [dict get $lefts $name]] gate_x gate_y
+        draw::vstrap m2 $gate_x $gate_y $na_bus 0.32
     }
     set park [dict get $lefts MPARK]
     lassign [column $park 0] x low high
@@ -385,7 +405,7 @@ draw::run {
 
     # bias sources on VDD above the cascodes
 
-    set pfet_base 21.0
+    set pfet_base [expr {max($na_bus, $vc2_y) + 0.8}]
     set mb1_spec [kit $sizes MB1 viagt 100 topc 0 botc 1]
     set mb2_spec [kit $sizes MB2 viagt 100 topc 0 botc 1]
     set probe [draw::device MB1_probe {*}[lrange $mb1_spec 0 0] 0 0 {*}[lrange $mb1_spec 1 end]]
@@ -440,7 +460,7 @@ draw::run {
 
     # B's capacitors in one row under the unit row, leaving room to their right for B's array
     set cb_top -2.0
-    set cb_spec [kit $sizes CB viagb 100 topc 1 botc 0]
+    set cb_spec [kit $sizes CB viagl 100 viagr 100]
     set probe [draw::device CB_probe {*}[lrange $cb_spec 0 0] 0 0 {*}[lrange $cb_spec 1 end]]
     lassign [ring_of $probe 0 0] left below rightside above
     select cell CB_probe
@@ -451,15 +471,11 @@ draw::run {
     foreach index {1 2 3 4 5 6 7 8} {
         set geometry [draw::device CB_$index {*}[lrange $cb_spec 0 0] $x [expr {$cb_top - $above}] \
                           {*}[lrange $cb_spec 1 end]]
-        foreach column [dict get $geometry columns] {
-            lassign $column cx low high
-            set cb_bottom [lindex [dict get $geometry ring] 1]
-            draw::rect m1 [expr {$cx - 0.115}] [expr {$cb_bottom + 0.1}] [expr {$cx + 0.115}] [expr {$low + 0.1}]
-        }
-        set gate [lindex [gates_at $geometry top] 0]
-        draw::via 1 4 [lindex $gate 0] [expr {[lindex $gate 1] + 0.045}]
-        lappend cb_gates [lindex $gate 0]
-        set x [expr {$x + $left + $rightside - $tap}]
+        set cb_bottom [lindex [dict get $geometry ring] 1]
+        lassign [capacitor_unit $geometry] gate_x gate_y
+        draw::via 2 4 $gate_x $gate_y
+        lappend cb_gates $gate_x
+        set x [expr {$x + $left + $rightside + 0.3}]
     }
     set cb_gate_y [expr {$cb_top - $above + [lindex [lindex [gates_at $probe top] 0] 1] + 0.045}]
     draw::hstrap m4 [expr {[lindex $cb_gates 0] - 0.3}] [expr {[lindex $cb_gates end] + 0.3}] $cb_gate_y 0.6
@@ -469,7 +485,7 @@ draw::run {
     draw::rect m1 -1.0 [expr {$cb_bottom - 0.03}] [lindex $cb_gates end] [expr {$cb_bottom + 0.2}]
 
     # VG2's capacitors in two rows of seven, one ring side shared between the rows
-    set cg_spec [kit $sizes CG viagb 100 topc 1 botc 0]
+    set cg_spec [kit $sizes CG viagl 100 viagr 100]
     set probe [draw::device CG_probe {*}[lrange $cg_spec 0 0] 0 0 {*}[lrange $cg_spec 1 end]]
     lassign [ring_of $probe 0 0] left below rightside above
     set cg_gate_offset [lindex [lindex [gates_at $probe top] 0] 1]
@@ -478,21 +494,15 @@ draw::run {
     set cg_top [expr {$cb_bottom - 1.0}]
     set index 0
     foreach row_index {0 1} {
-        set y [expr {$cg_top - $above - $row_index * ($above + $below - $tap)}]
+        set y [expr {$cg_top - $above - $row_index * ($above + $below + 0.3)}]
         set x $left
         set row_bottom 0
         foreach count {1 2 3 4 5 6 7} {
             incr index
             set geometry [draw::device CG_$index {*}[lrange $cg_spec 0 0] $x $y {*}[lrange $cg_spec 1 end]]
             set row_bottom [lindex [dict get $geometry ring] 1]
-            foreach column [dict get $geometry columns] {
-                lassign $column cx low high
-                draw::rect m1 [expr {$cx - 0.115}] [expr {$row_bottom + 0.1}] [expr {$cx + 0.115}] [expr {$low + 0.1}]
-            }
-            set gate [lindex [gates_at $geometry top] 0]
-            draw::via 1 2 [lindex $gate 0] [expr {[lindex $gate 1] + 0.045}]
-            set last [lindex $gate 0]
-            set x [expr {$x + $left + $rightside - $tap}]
+            set last [lindex [capacitor_unit $geometry] 0]
+            set x [expr {$x + $left + $rightside + 0.3}]
         }
         set bus_y [expr {$y + $cg_gate_offset + 0.045}]
         draw::hstrap m2 -2.2 [expr {$last + 0.16}] $bus_y 0.32
