@@ -1,6 +1,7 @@
 """Figures of the drawn blocks' own testbenches."""
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,39 +11,50 @@ from meas.guard import read_probes
 
 SIZES = Path("build/sizing/core_sizes.json")
 
+# each copy and the loop device whose gate and source it shares
+COPIES = {"bp": ("MBP", "M2"), "lp": ("MLP", "M1")}
 
-def copy_width(sizes_path, device):
-    """Total width and length of a copied device, as the sizing gives them."""
+
+def unit_count(sizes_path, device):
+    """Number of drawn units of a device, as the sizing gives them."""
     sizes_path = Path(sizes_path)
     if not sizes_path.is_file():
         raise MeasureError(f"{sizes_path}: no such file")
     try:
-        entry = json.loads(sizes_path.read_text())["devices"][device]
-        return float(entry["w"]) * len(entry["instances"]), float(entry["l"])
+        count = len(json.loads(sizes_path.read_text())["devices"][device]["instances"])
     except json.JSONDecodeError as error:
         raise MeasureError(f"{sizes_path}: not JSON ({error})") from None
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"{sizes_path}: no width, length or instances for {device}") from None
+    except (KeyError, TypeError):
+        raise MeasureError(f"{sizes_path}: no instances for {device}") from None
+    if count < 1:
+        raise MeasureError(f"{sizes_path}: {device} has no instances")
+    return count
 
 
-def copy_ratio(copy_current, unit_current, copy_width, unit_width):
-    """A copy's current per um of width against that of a single unit beside it, 1 when exact."""
-    if unit_current <= 0 or unit_width <= 0 or copy_width <= 0:
-        raise MeasureError("the unit carries no current or a width is not positive")
-    return (copy_current / copy_width) / (unit_current / unit_width)
+def copy_ratio(copy_current, copy_units, loop_current, loop_units):
+    """A copy's current per unit against that of the loop device beside it, 1 when exact."""
+    if not (math.isfinite(copy_current) and math.isfinite(loop_current)):
+        raise MeasureError("a copy or a loop current is not a number")
+    if copy_current <= 0 or loop_current <= 0:
+        raise MeasureError("a copy or a loop device carries no current, or current of the wrong sign")
+    return (copy_current / copy_units) / (loop_current / loop_units)
 
 
 def bench_copy(folder, sizes_path):
     probes = read_probes(folder / "run.log")
-    for name in ("bp_ua", "unit_ua", "unit_w", "unit_l"):
+    for name in ("m2_ua", "m1_ua", "bp_ua", "lp_ua"):
         if name not in probes:
             raise MeasureError(f"the deck printed no probe {name}")
-    width, length = copy_width(sizes_path, "MBP")
-    if abs(length - probes["unit_l"]) > 1e-6:
-        raise MeasureError(f"the bench's unit has L = {probes['unit_l']} um, "
-                           f"the BP copy's L = {length} um")
-    return {"bp_copy_ratio": copy_ratio(abs(probes["bp_ua"]), abs(probes["unit_ua"]), width,
-                                        probes["unit_w"])}
+
+    figures = {}
+    for output, (copy, loop) in COPIES.items():
+        figures[f"{output}_copy_ratio"] = copy_ratio(
+            probes[f"{output}_ua"], unit_count(sizes_path, copy),
+            probes[f"{loop.lower()}_ua"], unit_count(sizes_path, loop))
+
+    # the row takes whichever ratio lies further from 1
+    figures["copy_ratio_worst"] = max(figures.values(), key=lambda ratio: abs(ratio - 1))
+    return figures
 
 
 BENCHES = {"copy": bench_copy}

@@ -4,8 +4,16 @@ import pytest
 
 from meas import MeasureError, block
 
-SIZES = {"devices": {"MBP": {"cell": "outputs", "model": "nfet_01v8", "w": 2.46, "l": 0.5, "nf": 1,
-                             "units": 10, "instances": [f"MBP_{index}" for index in range(1, 11)]}}}
+
+def device(units):
+    return {"model": "nfet_01v8", "w": 1.95, "l": 0.5, "nf": 1, "units": units,
+            "instances": [f"X_{index}" for index in range(1, units + 1)]}
+
+
+SIZES = {"devices": {"M1": device(4), "M2": device(2), "MBP": device(10), "MLP": device(3)}}
+
+# the schematic's own currents at tt, in uA
+TT = {"m2_ua": 29.9682, "m1_ua": 191.463, "bp_ua": 150.21, "lp_ua": 146.0}
 
 
 def write_sizes(folder, document=SIZES):
@@ -15,71 +23,107 @@ def write_sizes(folder, document=SIZES):
 
 
 def write_log(folder, **probes):
-    lines = ["Circuit: outputs block"] + [f"probe {name} {value}" for name, value in probes.items()]
+    lines = ["Circuit: filter block"] + [f"probe {name} {value}" for name, value in probes.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 # copy ratio
 
 def test_exact_copy_is_one():
-    assert block.copy_ratio(120e-6, 12e-6, 24.6, 2.46) == pytest.approx(1.0)
+    assert block.copy_ratio(150.0, 10, 30.0, 2) == pytest.approx(1.0)
 
 
-def test_short_copy_reads_low_and_swapped_arguments_read_high():
-    assert block.copy_ratio(110e-6, 12e-6, 24.6, 2.46) == pytest.approx(110 / 120)
-    assert block.copy_ratio(12e-6, 110e-6, 2.46, 24.6) == pytest.approx(120 / 110)
+def test_lost_unit_reads_its_share():
+    assert block.copy_ratio(135.0, 10, 30.0, 2) == pytest.approx(0.9)
+    assert block.copy_ratio(95.0, 3, 190.0, 4) == pytest.approx(2 / 3)
 
 
-def test_half_width_doubles_the_ratio():
-    assert block.copy_ratio(120e-6, 12e-6, 12.3, 2.46) == pytest.approx(2.0)
+def test_copy_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="wrong sign"):
+        block.copy_ratio(-150.0, 10, 30.0, 2)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        block.copy_ratio(150.0, 10, -30.0, 2)
 
 
-def test_dead_unit_fails():
+def test_dead_loop_device_fails():
     with pytest.raises(MeasureError):
-        block.copy_ratio(120e-6, 0.0, 24.6, 2.46)
+        block.copy_ratio(150.0, 10, 0.0, 2)
 
 
 # sizing output
 
-def test_copy_width_is_the_sum_of_the_units(tmp_path):
-    assert block.copy_width(write_sizes(tmp_path), "MBP") == pytest.approx((24.6, 0.5))
+def test_unit_count_is_the_number_of_instances(tmp_path):
+    assert block.unit_count(write_sizes(tmp_path), "MBP") == 10
 
 
 def test_missing_sizes_fail(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        block.copy_width(tmp_path / "core_sizes.json", "MBP")
+        block.unit_count(tmp_path / "core_sizes.json", "MBP")
 
 
 def test_garbled_sizes_fail(tmp_path):
     path = tmp_path / "core_sizes.json"
     path.write_text('{"devices": {"MBP": ')
     with pytest.raises(MeasureError, match="not JSON"):
-        block.copy_width(path, "MBP")
+        block.unit_count(path, "MBP")
 
 
 def test_missing_device_fails(tmp_path):
+    document = {"devices": {name: entry for name, entry in SIZES["devices"].items() if name != "MLP"}}
     with pytest.raises(MeasureError, match="MLP"):
-        block.copy_width(write_sizes(tmp_path), "MLP")
+        block.unit_count(write_sizes(tmp_path, document), "MLP")
+
+
+def test_device_without_instances_fails(tmp_path):
+    document = {"devices": dict(SIZES["devices"], M2=dict(device(2), instances=[]))}
+    with pytest.raises(MeasureError, match="M2"):
+        block.unit_count(write_sizes(tmp_path, document), "M2")
 
 
 # the bench
 
-def test_bench_reads_its_probes(tmp_path):
-    write_log(tmp_path, bp_ua=-118.8, unit_ua=12.0, unit_w=2.46, unit_l=0.5)
+def test_bench_reads_the_tt_ratios(tmp_path):
+    write_log(tmp_path, **TT)
     figures = block.bench_copy(tmp_path, write_sizes(tmp_path))
-    assert figures["bp_copy_ratio"] == pytest.approx(0.99)
+    assert figures["bp_copy_ratio"] == pytest.approx(1.0025, abs=1e-3)
+    assert figures["lp_copy_ratio"] == pytest.approx(1.0167, abs=1e-3)
+    assert figures["copy_ratio_worst"] == figures["lp_copy_ratio"]
 
 
-def test_bench_refuses_a_unit_of_another_length(tmp_path):
-    write_log(tmp_path, bp_ua=120.0, unit_ua=12.0, unit_w=2.46, unit_l=0.15)
-    with pytest.raises(MeasureError, match="L = 0.15"):
+def test_worst_ratio_may_lie_below_one(tmp_path):
+    write_log(tmp_path, **dict(TT, bp_ua=135.0))
+    figures = block.bench_copy(tmp_path, write_sizes(tmp_path))
+    assert figures["copy_ratio_worst"] == pytest.approx(0.9009, abs=1e-3)
+
+
+def test_bench_refuses_a_sign_slip(tmp_path):
+    write_log(tmp_path, **dict(TT, lp_ua=-146.0))
+    with pytest.raises(MeasureError, match="wrong sign"):
         block.bench_copy(tmp_path, write_sizes(tmp_path))
 
 
 def test_bench_needs_every_probe(tmp_path):
-    write_log(tmp_path, bp_ua=120.0, unit_w=2.46, unit_l=0.5)
-    with pytest.raises(MeasureError, match="unit_ua"):
+    write_log(tmp_path, **{name: value for name, value in TT.items() if name != "m1_ua"})
+    with pytest.raises(MeasureError, match="m1_ua"):
         block.bench_copy(tmp_path, write_sizes(tmp_path))
+
+
+def test_garbled_probe_fails(tmp_path):
+    write_log(tmp_path, **dict(TT, m2_ua="nan-ish"))
+    with pytest.raises(MeasureError, match="m2_ua"):
+        block.bench_copy(tmp_path, write_sizes(tmp_path))
+
+
+def test_nan_probe_fails(tmp_path):
+    write_log(tmp_path, **dict(TT, bp_ua="nan"))
+    with pytest.raises(MeasureError, match="not a number"):
+        block.bench_copy(tmp_path, write_sizes(tmp_path))
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    write_log(tmp_path, **TT)
+    assert block.main(["copy", "--dir", str(tmp_path), "--sizes", str(write_sizes(tmp_path))]) == 0
+    assert "copy_ratio_worst = 1.016" in capsys.readouterr().out
 
 
 def test_main_fails_without_a_log(tmp_path, capsys):
