@@ -156,7 +156,7 @@ RC_CELLS ?= filter
 RC_CONFIG ?= signoff/viobiq.toml
 RC_LEVELS ?=
 RC_LAYOUTS ?= $(RC_CELLS:%=build/gds/%.gds)
-RC_VIEWS := rc short c
+RC_VIEWS := rc short wiring c
 
 .PHONY: rc
 
@@ -169,6 +169,10 @@ rc: netlists $(RC_LAYOUTS) $(STAMP)
 	  $(SIGNOFF) sim build/rc/$$view.toml ac function op --corner tt,slow --samples 0 -j 3 \
 	    --out build/rc/sim/$$view > build/rc/$$view.log 2>&1 || true; \
 	done
-	@echo "rc raw"; $(SIGNOFF) sim build/rc/raw.toml ac --corner tt,slow --samples 0 -j 3 \
-	  --out build/rc/sim/raw > build/rc/raw.log 2>&1 || true
+	@for view in raw signoff-rc; do \
+	  [ -f build/rc/$$view.toml ] || continue; \
+	  echo "rc $$view"; \
+	  $(SIGNOFF) sim build/rc/$$view.toml ac --corner tt,slow --samples 0 -j 3 \
+	    --out build/rc/sim/$$view > build/rc/$$view.log 2>&1 || true; \
+	done
 	$(PYTHON) -m rc.table build/rc --config $(RC_CONFIG) --cells $(RC_CELLS) --out doc/rc.md

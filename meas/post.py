@@ -59,9 +59,8 @@ def gain_error(bp_db, lp_db):
     return max(abs(bp_db), abs(lp_db))
 
 
-def bench_function(folder, corner):
-    probes = guard.read_probes(folder / "run.log")
-    _reference(probes, corner)
+def function_gains(folder, probes):
+    """BP gain at f0 and LP gain at f0/8 in dB, from the function bench's transient."""
     frequency, bp, _ = _ac(folder)
     centre = _drive(probes)
     wave = read_table(folder / "tran.txt", ["time", "ibp", "ilp"])
@@ -75,7 +74,13 @@ def bench_function(folder, corner):
     lp_db = 20 * np.log10(tone.amplitude(wave["time"], wave["ilp"], slow, start, periods)
                           / INPUT_FUNCTION_A)
     guard.check_amplitude(bp_db, ac.gain_db(frequency, bp, centre))
-    return {"gain_err_db": gain_error(bp_db, lp_db)}
+    return bp_db, lp_db
+
+
+def bench_function(folder, corner):
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    return {"gain_err_db": gain_error(*function_gains(folder, probes))}
 
 
 def bench_thd(folder, corner):

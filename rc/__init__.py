@@ -1,0 +1,1 @@
+"""Resistance extraction of the drawn blocks and its comparison with sign-off's extraction."""
