@@ -7,8 +7,9 @@ simulated for the review. Rows 1 to 11 changed the wiring of the core, so rows 1
 second reading of the changed plan. Rows 15 and 16 come from a later reading of the bench
 definitions. Rows 17 to 23 come from a review of the first circuit (its netlists, operating points
 at the corners and crossings, waveforms, and AC runs from the supply and for noise, all on the
-schematic), and rows 24 to 28 from an independent reading of the plan revised after it. No limit
-was eased.
+schematic), and rows 24 to 28 from an independent reading of the plan revised after it. Rows 29
+to 31 come from a review of the drawn circuit, whose core and outputs were extracted again with
+resistance. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +197,37 @@ was eased.
      - Nodes A and B span the core and the outputs, whose joining wires the top level only
        estimated. 4 to 9 fF on A is 0.8 to 1.6% of f0, missing from rows bound on the extracted layout.
      - weakens a bench
-     - The outputs abut the core, with NA and IN on pins at the shared edge. The top level carries no
-       load on A or B, and the sizing code carries the wiring loads of both cells (44.5 fF on A and
-       126.7 fF on B in the extraction of the sign-off run that the README gives, far more than the
-       review's estimate).
-     - ``ac`` and ``thd`` on the extracted layout; ``node_a_cap`` and ``bp_copy``
+     - The core and the outputs are one drawn block, ``filter``, so A and B lie wholly inside it
+       and the top level carries no load on them. The sizing code carries the block's extracted
+       wiring (31.3 fF on A and 74.9 fF on B at tt).
+     - ``ac`` and ``thd`` on the extracted layout; ``copy_ratios``
    * - 28
      - The noise figure's band was not defined, and the output density is far from flat.
      - weakens a record
      - The band (f0/1.6 to 1.6 f0) and the rms signal are stated in the plan.
      - the noise record, not built yet
+   * - 29
+     - Extracted with resistance, the drawn core and outputs ran f0 9.8% lower at tt, under the
+       135 MHz floor, with Q 0.93 against 1.01 and LP 6.5% higher. M1's sources saw 22 ohm of VSS,
+       and the cascode source node d1 63 ohm.
+     - misses a row on the real layout
+     - Each cascode stands over its units with short straps, sources sit on wide straps tied at
+       one point, and B is a wide plate. A recorded resistance run bounds f0 and Q at 1%, the gains
+       at 0.2 dB and every DC drop at 2 mV. On the filter block the wiring alone moves f0 by 1.3%;
+       the resistors that Magic puts at device terminals take the whole network to 4.9%, which
+       stays open on ``signoff/pending``.
+     - ``make rc``, ``doc/rc.md``
+   * - 30
+     - The layout code was a general placer and channel router, which ran d1, d2, dbp and dlp
+       across a whole channel and back, about 50 um and 30 to 40 fF each, with 12 mV of drop on d1.
+     - weakens margin
+     - ``layout/filter.tcl`` places each device and draws each net of this circuit, and
+       ``layout/draw.tcl`` holds drawing helpers only. d1 now carries 22.5 fF and d2 17.3 fF.
+     - read at review; ``make rc``
+   * - 31
+     - The copy ratios were set across two cells. The copies sat about 23 um from M2 and M1, and
+       the LP ratio moves 0.8% for each mV of VSS between M1 and its copy.
+     - weakens a row (gain error)
+     - The BP copy's ten units, M2's two, the LP copy's three and M1's four share one centroid in
+       one mirror-symmetric row, with a dummy at each end of it and of the middle cluster.
+     - ``copy_ratios`` on the drawn block; ``function``; the gains in ``make rc``

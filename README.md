@@ -86,13 +86,43 @@ and `bias_mirror.sch`, which are generated files drawn as circuits (each branch 
 VDD to VSS, the signal from left to right, repeated units as wired rows), and a test checks that the committed schematics
 carry the sizes that the code returns. The layout scripts read the same sizes.
 
-The code aims f0 at 146 MHz on the extracted blocks, through a measured ratio between its model
-and the simulated schematic (`extracted_f0_ratio`), because its model still reads f0 3.7% high
-against the bare schematic for a reason not yet found (`doc/failures.md`). Its report
+The code aims f0 at 150 MHz on the extracted filter block. It carries the block's extracted
+wiring on A and B (31 fF and 75 fF at tt, `[wire]` in `sizing/design.toml`) and a measured ratio
+between the block's f0 and its model's (`extracted_f0_ratio`, 1.004). Its model still reads f0
+3.1% high against the bare schematic for a reason not yet found (`doc/failures.md`). Its report
 (`build/sizing/report.txt`) checks the plan's own targets, and two of them read MISS: the
-junction and wire share of C1 and C2 (26% against 10%, now that the extracted wiring is counted)
-and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-8 mV in the model, 8 mV on
-the schematic).
+junction and wire share of C1 and C2 (20.9% against 10%, with the extracted wiring counted)
+and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-8 mV in the model).
+
+## Layout
+
+The core and the outputs are drawn as one block, `filter` (`spice/filter.spice` holds the two
+leaves), by `layout/filter.tcl`, which places each of the kit's generated devices for this
+circuit and draws each of its nets. `layout/draw.tcl` holds only drawing helpers (boxes, via
+stacks, straps, pins and a device at a given origin). Nodes A and B lie wholly inside the block.
+
+The matched devices stand in one mirror-symmetric row of tap rings: the four M1 units and the
+three LP copy units alternate in the middle, and the two M2 units and the ten BP copy units fill a
+cluster on either side, so that M1, M2 and both copies share one centroid. A dummy closes each
+end of the row and each side of the middle cluster. M1's and the LP copy's sources drop straight
+onto a 1.4 um VSS rail under the row, which reaches the VSS pin at one end. M2's and the BP
+copy's sources join a met2 strap in each cluster and a met4 plate (B) over the whole row. The
+drains rise to four tracks (D1 and D2 on met2, DLP and DBP on met3) just above the row, and M2C,
+M1C and MLPC stand directly over the middle cluster, MBPC over the right-hand one, each joined to
+its track by short links. B's capacitors lie in one row under the rail, with room to their right
+for B's tuning array, and VG2's in two rows below them. A's capacitors and the parking switch
+stand left of M2C, with room beside them for A's array. MB1 and MB2 sit on top, on VDD.
+`doc/layout.png` (written by `make layout-png`) shows the block.
+
+`make rc` extracts the block with Magic's resistance network and simulates it against sign-off's
+capacitance-only extraction (`doc/rc.md`, generated). Magic's resistance netlist counts every
+coupling between labelled nets twice, so the flow puts the plain extraction's capacitors on it.
+With resistance, f0 at tt falls 4.9%, Q 5.1% and BP's gain 0.41 dB, against the plan's 1% and
+0.2 dB, and the largest DC drop is 5.5 mV against 2 mV. The drawn wiring alone takes f0 1.3% and
+Q 1.1% lower and BP's gain 0.13 dB, with no drop above 1.8 mV. The rest sits
+in the resistors that Magic puts at device terminals (the diffusion contacts, which the models'
+fitted series resistance probably holds already, and each gate's poly lumped at one node). The
+bounds stay open on `signoff/pending` after three recorded attempts (`doc/failures.md`).
 
 ## Model
 
@@ -103,8 +133,8 @@ the copies k and m from the output currents in that run, the compression current
 second-order term from a fit to the THD drive's harmonics, and the enable's time constant from
 BP's current after EN rises. Its f0 then comes from the model's own AC run, 2.0 to 2.1% above the
 circuit's at the three corners, and its Q is 4 to 5% low. The planted fault
-`tests/faults/cascode_lines.patch` swaps the core's cascode lines and is caught through the model's
-LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
+`tests/faults/cascode_lines.patch` swaps the cascode lines at the filter block and is caught
+through the model's LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
 
 `bias_ref.sch` is drawn by hand. Its parking switches and its 32 source-resistor strips are still
 joined by labels only, and some labels overlap symbol text.
@@ -122,11 +152,12 @@ the pending list, `signoff/pending`, which also names every part of the specific
 |---|---|
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | draws the core and the outputs with Magic from the sizing output into `build/gds/` |
-| `make layout-png` | writes `doc/layout.png` from the drawn blocks with KLayout |
+| `make layout` | draws the filter block (core and outputs) with Magic from the sizing output into `build/gds/` |
+| `make layout-png` | writes `doc/layout.png` from the drawn block with KLayout |
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make model` | compiles `model/viobiq.va` with OpenVAF into `build/model/viobiq.osdi` |
 | `make model-records` | runs the model bench at tt, slow and fast, then the two-tone and THD-against-amplitude records (outside CI) |
+| `make rc` | extracts the drawn blocks with Magic's resistance network, simulates them against sign-off's extraction at tt and slow, and writes `doc/rc.md` (outside CI) |
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
@@ -137,13 +168,14 @@ full run, on a clean clone with an empty HOME on 8 cores, took 4 min 13 s.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the four leaf schematics (`bias_ref`, `bias_mirror`, `core`, `outputs`) |
-| `spice/` | `viobiq.spice`, the hand-written top level with wire-load estimates |
+| `spice/` | `viobiq.spice`, the hand-written top level with wire-load estimates, and `filter.spice`, the drawn block's level |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `meas/` | the measurements that turn a bench's waveforms into figures |
 | `sizing/` | device sweeps, fits and the sizing of the core from its parasitic transfer function |
-| `layout/` | the Magic Tcl scripts of the core and the outputs, and the layout picture's script |
+| `layout/` | `filter.tcl`, the Magic Tcl script of the filter block, its drawing helpers and the layout picture's script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the Verilog-A model, its bench and its records |
 | `crossings/` | the crossing corners and the stack rows, which `make crossings` runs outside CI |
+| `rc/` | the resistance extraction of the drawn blocks, its operating-point deck and the generator of `doc/rc.md` |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | the datasheet, the design review table, the design failures met so far, and the records' CSV files and plots |

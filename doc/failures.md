@@ -45,12 +45,13 @@ simulations of the sizes that it returned.
 | The stack report read MISS at fast and 85 C while the simulated devices were saturated | VDSsat was taken as 2 Id/gm, which overstates it in moderate inversion | VDSsat is the model's own, fitted from the sweeps, and each half of the stack is checked on its own at every corner and crossing |
 | The line sources' current was 7% above the model at tt and VG2's 3% below | The 4 um and 12 um line sources were read from 10 um sweeps, and their drop into triode at ss with low R and 85 C was not modelled | pfets are also swept at 4 um, and each line's current is solved on its source's own curve |
 | M1's gm 4% below the model | Its 1.67 um fingers lay below the narrowest nfet sweep (2 um) | nfets are also swept at 1 um |
-| f0 at tt 3.7% below the model on the schematic | Open. The capacitances at A and B measured on the schematic agree with the model within 3%, and gm1 and gs2 within 1% | The ratio of the extracted blocks' f0 to the model's is kept in `sizing/design.toml` (`extracted_f0_ratio`), and the model aims at f0 divided by it |
+| f0 at tt 3.7% below the model on the schematic (3.1% once the filter was drawn: 145.4 MHz against 150.0 MHz, from a scratch sizing with no wire loads and `signoff sim signoff/viobiq.toml ac --corner tt --schematic`) | Open. The capacitances at A and B measured on the schematic agree with the model within 3%, and gm1 and gs2 within 1% | The ratio of the extracted blocks' f0 to the model's is kept in `sizing/design.toml` (`extracted_f0_ratio`), and the model aims at f0 divided by it |
 | V(X2) 26 mV above the schematic at tt and 35 mV at fast | The 20 um resistor sweep spread the strip's contact heads over its length, which overstated the 125 um RC2 by 4% | The sweep reads strips of 20 and 80 um, and each line resistor is the heads plus its body |
 | M1's VDS 5 mV under the model, node to node | The sweeps had no contact squares, while the schematics carry nrd and nrs | The sweep devices carry the same contact squares as the kit's symbols |
 | M2 27 mV and M2C 37 mV over VDSsat, at ss with low R and C at 1.62 V and 85 C and at fast | The placement held each half's room beyond its 80 mV rule as high as a device's margin, which kept V(B) up where the hot corners needed it lower | Each half is a floor (80 mV, and 20 mV for the model's error at the cold corners) and the devices' margins are maximised above it, giving 45 mV and 48 mV in the `stack` bench |
 | M1 38 mV over its VDSsat at slow, against the model's 45 mV | The model's line currents run 4% over the schematic's at the cold corners, and M1 takes the whole shortfall of X1 | X1 gives M1 7 mV more than an even split with M1C, which leaves 40 mV at slow |
 | f0 of 140 MHz at tt on the extracted core and outputs against 154 MHz on the schematic | The sizing counted 5 fF and 10 fF of wiring on A and B, against the 46 fF and 130 fF that the extracted blocks add | The wire loads on A and B carry the extracted figures. The schematic alone then runs 11% above the extracted blocks, so the model aims at 146 MHz extracted (145.8 MHz in the `ac` bench), which leaves 161.6 MHz on the schematic |
+| f0 of 155.7 MHz at tt on the first drawing of the filter block, against the 146 MHz aimed at (`signoff sim signoff/viobiq.toml ac --corner tt`) | The sizing still carried the wiring of the separate core and outputs (46 fF on A and 130 fF on B), against the 28.7 fF and 65.8 fF that the filter block adds | The wire loads carry the filter's extraction (31 fF and 75 fF in its final drawing), and with the schematic only 3.5% above the extracted block the model aims at 150 MHz, the middle of the band. `extracted_f0_ratio`, measured again on the block, is 1.004, and the block then runs at 149.8 MHz |
 | The sizing report read 0.205 V of line headroom at ss with low R and C, 1.62 V and 85 C, but said nothing of the BP copy and its cascode, which the schematic puts 18 and 8 mV over their VDSsat there | The BP copy and its cascode were evaluated at a fixed VDS, with no load on BP | The report gives VDS - VDSsat of MBP and MBPC with BP one load VSG below VDD and the cascode's source solved on its own curve. It reads 15 and -8 mV at that crossing, and within 8 mV of the schematic at tt and fast (160 and 304 mV at tt against 157 and 306 mV) |
 
 ## Reference
@@ -88,11 +89,13 @@ simulations of the sizes that it returned.
 
 ## Layout
 
-Figures in this section come from `signoff extract` of the drawn blocks, from
-`signoff sim signoff/core.toml cap --corner tt` and from
-`signoff sim signoff/viobiq.toml ac --corner tt`, all on the extracted core and outputs with the
+The first five rows come from the earlier drawing of the core and the outputs as two blocks, from
+`signoff extract` of those blocks, from `signoff sim` of their own configurations (since replaced
+by `signoff/filter.toml`) and from `signoff sim signoff/viobiq.toml ac --corner tt`, with the
 other two leaves as schematics. The devices' own share of node A comes from scratch Magic
-extractions of single generated devices, which the project does not keep.
+extractions of single generated devices, which the project does not keep. The later rows come
+from `signoff run signoff/filter.toml --only lvs,drc`, `signoff sim signoff/viobiq.toml ac
+--corner tt` and `make rc`, on the filter block.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -100,7 +103,15 @@ extractions of single generated devices, which the project does not keep.
 | Magic refused a unit ("Can't place a cell on an exact copy of itself") | The kit's generator placed two units of equal size at one spot before either was moved | Each unit is generated at a spot of its own |
 | Units landed off their row | `move by` with micron values moved the selection in y alone | Units are placed with `move to` at the corner of their paint |
 | f0 of 129.4 MHz at tt in the first cut | 68 fF of extracted capacitance on node A in the core, 16 fF of it to node B from NA's and IN's margin columns 0.3 um apart, and 16 fF in the outputs, against the 5 fF that the sizing assumes | NA's column stands 1.2 um clear of IN's and next to the rows, NA's track comes first in each channel with a free track beside it, A's devices fill the first two rows, gates are strapped from their bottom contacts, A's straps sit low in the fingers, and A's drain fingers keep only their local interconnect. A then carries 33.4 fF in the core and 13.0 fF in the outputs, and f0 is 133.3 MHz |
-| f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), and the sizing counts neither that nor the wiring | Open. The sizing must carry the extracted loads (node A 46 fF, node B 130 fF, both cells together) in place of its 5 fF and 10 fF estimates |
+| f0 of 133.3 MHz at tt, under the 135 MHz limit, and node A of the core at 312 fF against the row `node_a_cap` (251 to 295 fF) | About 13 fF of the core's 33 fF on A lies in the generated devices themselves (the fingers of M2C and MB1, CA's gate beside its contacts), and the sizing counts neither that nor the wiring | The sizing carries the extracted loads in place of its 5 fF and 10 fF estimates (see the sizing section) |
+| With resistance, the two-block drawing ran f0 10% lower at tt (131.2 MHz against 145.9 MHz), Q 0.912 against 1.016, BP 0.81 dB lower, with DC drops up to 13.6 mV (`make rc` on that drawing's GDS) | The drawing came from a general placer and channel router, which ran d1, d2, dbp and dlp across a whole channel and back through a margin column, about 50 um of met2 and 30 to 40 fF each, and took M1's sources through 22 ohm of VSS | The core and the outputs are one block, `filter`, drawn by `layout/filter.tcl` with each device placed for this circuit, the copies in one common centroid with M1 and M2, each cascode above its units and sources on wide straps |
+| f0 139.6 MHz at tt in Magic's resistance netlist with its resistors shorted, against sign-off's 145.9 MHz on the same layout | `extresist` and `ext2spice` count each coupling between labelled nets twice, as coupling and again to the substrate | `make rc` puts the plain extraction's capacitors on the resistance network, and its shorted view then gives sign-off's f0 within 0.01 MHz (`doc/rc.md`) |
+| Contact spacing errors and "can't abut or partially overlap between subcells" where two rings of unequal height met, in the first filter drawing | Abutted rings share a side only when their contact cuts line up, which needs equal heights | Rings of unequal height stand a tap spacing (0.3 um) apart |
+| NA shorted to VC2 in LVS | The met2 bus from A's capacitors to A's riser crossed M2C's top gate contact | The bus runs above M2C's ring |
+| met1 spacing errors at CA, CB, CG, MB1 and MB2 | The long devices' gate contacts are wide (L of 1 to 3 um), and their diffusion straps ran past them to the ring | Each strap leaves on the side away from the gate contacts, and the capacitors' diffusion is tied to their ring sideways |
+| With resistance, the filter block ran f0 6.2% lower at tt (140.8 MHz against 150.0 MHz), Q 7.4% lower and BP 0.68 dB lower (`make rc`, first attempt) | Magic lumps each device terminal at one node: the capacitors' gates were contacted at one end only (251 ohm at each CB gate, 490 ohm at each CA gate) and the D1 and DLP links had one via2 and via3 each | Second attempt: the capacitors' gates are contacted at both ends and joined on met2, and the links have two cuts a level. f0 -5.0%, Q -5.5%, BP -0.45 dB |
+| f0 still 5.0% lower with resistance after the second attempt | Shorting one net's resistors at a time in the resistance netlist put about 1% on VSS's wiring, through the capacitors' rings, whose sides were local interconnect | Third attempt: the capacitors' rings carry met1 on their sides and their diffusion is tied to it on met1. f0 -4.9%, Q -5.1%, BP -0.41 dB, so the ring was not the cause |
+| f0 4.9% lower, Q 5.1% lower, BP 0.41 dB lower and DC drops up to 5.5 mV with resistance after three attempts | In the resistance netlist with the resistors at device terminals shorted, the wiring alone takes f0 1.3% and Q 1.1% lower and its largest drop is 1.8 mV. The rest sits in the resistors that Magic puts at device terminals: the diffusion contacts (52 ohm at each M1 unit's source), which the models' fitted `rdsw` probably holds already, and the gate poly lumped at one node | Open, on `signoff/pending` with the best figures. `doc/rc.md` gives the wiring view beside the whole network |
 
 ## Model
 
