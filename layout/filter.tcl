@@ -135,7 +135,9 @@ draw::run {
     draw::rect m2 -1.0 $rail_low $row_right -0.2
     draw::via_row 1 2 -0.6 [expr {$row_right - 0.4}] -0.7 1.0
 
-    set sources_vss {}
+    # each unit's drain net, the metal of its jumper and the jumper's width
+    set drain_routes [dict create M1 {D1 2 0.26} MLP {DLP 3 0.3} M2 {D2 2 0.26} MBP {DBP 3 0.3}]
+    set tracks [dict create D1 $track_d1 DLP $track_dlp D2 $track_d2 DBP $track_dbp]
     set drains [dict create D1 {} DLP {} D2 {} DBP {}]
     set gates_na {}
     set gates_vg2 {}
@@ -155,36 +157,23 @@ draw::run {
         }
 
         if {[dict get $entry type] eq "a"} {
-            # sources straight down to the rail, drains up from the top of their fingers
+            # sources straight down to the rail
             draw::rect m1 [expr {$source_x - 0.115}] 0.1 [expr {$source_x + 0.115}] [expr {$source_low + 0.1}]
-            set via_y [expr {$drain_high - 0.25}]
             lappend gates_na $gate_x
-            if {[string match M1_* $name]} {
-                draw::via 1 2 $drain_x $via_y
-                draw::vstrap m2 $drain_x $via_y $track_d1 0.26
-                dict lappend drains D1 $drain_x
-            } else {
-                draw::via 1 3 $drain_x $via_y
-                draw::vstrap m3 $drain_x $via_y $track_dlp 0.3
-                dict lappend drains DLP $drain_x
-            }
         } else {
-            # sources on IN through a stack to the plate above; drains up as for the others
+            # sources on IN through a stack to the plate above
             set source_y [expr {$source_low + 0.35}]
             draw::via 1 4 $source_x $source_y
             lappend sources_in $source_x
-            set via_y [expr {$drain_high - 0.25}]
             lappend gates_vg2 $gate_x
-            if {[string match M2_* $name]} {
-                draw::via 1 2 $drain_x $via_y
-                draw::vstrap m2 $drain_x $via_y $track_d2 0.26
-                dict lappend drains D2 $drain_x
-            } else {
-                draw::via 1 3 $drain_x $via_y
-                draw::vstrap m3 $drain_x $via_y $track_dbp 0.3
-                dict lappend drains DBP $drain_x
-            }
         }
+
+        # drains rise from the top of their fingers to their track
+        lassign [dict get $drain_routes [lindex [split $name _] 0]] net level width
+        set via_y [expr {$drain_high - 0.25}]
+        draw::via 1 $level $drain_x $via_y
+        draw::vstrap m$level $drain_x $via_y [dict get $tracks $net] $width
+        dict lappend drains $net $drain_x
     }
 
     # Node A's gate strap over the middle cluster. It reaches left to the stack that takes A up.

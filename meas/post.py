@@ -214,14 +214,14 @@ BENCHES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="meas.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def main(argv=None, benches=BENCHES, prog="meas.post"):
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = BENCHES[args.bench](Path(args.dir), Corner(os.environ))
-    except MeasureError as error:
+        figures = benches[args.bench](Path(args.dir), Corner(os.environ))
+    except (MeasureError, ValueError) as error:
         print(f"error: {args.bench}: {error}")
         return 1
     for name, value in figures.items():
