@@ -3,6 +3,19 @@
 source [file join [file dirname [info script]] draw.tcl]
 package require json
 
+# The parking switch is not sized by the sizing code, so its size comes from the schematic
+proc netlist_size {path name} {
+    set handle [open $path]
+    set text [regsub -all {\n\+} [read $handle] " "]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^X$name\\s.*\\sL=(\\S+)\\s+W=(\\S+)\\s+nf=(\\d+)" $line -> l w nf]} {
+            return [list w $w l $l nf $nf]
+        }
+    }
+    error "$path holds no device $name"
+}
+
 proc read_sizes {path} {
     set handle [open $path]
     set document [json::json2dict [read $handle]]
@@ -259,7 +272,7 @@ draw::run {
         CA_1 CA {viagl 100 viagr 100}
     } {
         if {$device eq "MPARK"} {
-            set spec [list nfet_01v8 w 1 l 0.15 nf 1 {*}$args]
+            set spec [list nfet_01v8 {*}[netlist_size build/netlist/core.spice MPARK] {*}$args]
         } else {
             set spec [kit $sizes $device {*}$args]
         }
