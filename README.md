@@ -24,54 +24,52 @@ with the fix of each case is in `doc/design_review.rst`.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/viobiq.toml` (the run of `make
-test`), in which the core and the outputs are simulated from their extracted layouts (Magic,
-capacitance only) and `bias_ref` and `bias_mirror` from their xschem netlists with junction areas
-and the top level's wire-load estimates. Because two leaves stay schematic, signoff's own table
-prints every row as "met on the schematic"; its notes name the leaves simulated from schematics.
-The model's rows come from the `model` bench of the same run. The corners are tt (1.8 V, 27 C), slow (ss, high R and C,
-1.62 V, -40 C) and fast (ff, low R and C, 1.98 V, 85 C). The rows bound at tt alone (f0 at tt,
-power, mismatch) ran there, power-down ran at fast, and every other row ran at all three corners,
-the f0 and Q rows at -40, 27 and 85 C at each. "Where" names the corner of the worst value.
+test` in the last clean-clone CI run), in which the filter block (the core and the outputs) is
+simulated from its extracted layout (Magic, capacitance only) and `bias_ref` and `bias_mirror`
+from their xschem netlists with junction areas and the top level's wire-load estimates. Because
+two leaves stay schematic, signoff's own table prints every row as "met on the schematic"; its
+notes name the leaves simulated from schematics. The model's rows come from the `model` bench of
+the same run. The corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast
+(ff, low R and C, 1.98 V, 85 C). The rows bound at tt alone (f0 at tt, power, mismatch) ran
+there, power-down ran at fast, and every other row ran at all three corners, the f0 and Q rows at
+-40, 27 and 85 C at each. "Where" names the corner of the worst value.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| BP centre frequency, tt, extracted | 135 to 165 MHz | 145.9 MHz | tt |
-| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 141.8 to 150.5 MHz | tt |
+| BP centre frequency, tt, extracted | 135 to 165 MHz | 149.8 MHz | tt |
+| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 146.2 to 153.4 MHz | tt |
 | f0 against tt, every corner and temperature, extracted | 0.8 to 1.2 | 0.866 to 1.175 | slow 85 C, fast -40 C |
-| Q, every corner and temperature | 0.7 to 1.3 | 0.998 to 1.016 | |
-| Q, 30 mismatch samples | 0.7 to 1.3 | 0.972 to 1.072 | tt |
+| Q, every corner and temperature | 0.7 to 1.3 | 1.003 to 1.022 | |
+| Q, 30 mismatch samples | 0.7 to 1.3 | 0.962 to 1.060 | tt |
 | Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 2.36 dB | fast |
-| Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.2 dB | fast |
-| Wake-up to within 1 dB | at most 1000 ns | 399 ns | slow |
+| Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.3 dB | fast |
+| Wake-up to within 1 dB | at most 1000 ns | 405 ns | slow |
 | Supply power, loads included | at most 800 uW | 730 uW | tt |
 | Power-down current with the mixer source | at most 1 uA | 0.014 uA | fast |
-| THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -39.8 dBc | slow |
+| THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -40.0 dBc | slow |
 | Reference current after a 10 us supply ramp | at least 1 uA | 6.99 uA | slow |
 | Start-up branch current after the ramp | at most 1% | 0.00003% | fast |
-| Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.167 uA/mV | fast |
-| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.10% | tt |
+| Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.180 uA/mV | fast |
+| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.12% | tt |
 | f0 spread across corners (stretch) | within 10% | 17.5%, missed | |
-| Model f0 against the transistors | at most 5% | 2.11% | fast |
-| Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.91 to 4.93, 0.767 to 0.772 | |
+| Model f0 against the transistors | at most 5% | 1.92% | fast |
+| Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.89 to 4.91, 0.766 to 0.771 | |
 
-The extracted wiring puts 44.5 fF on node A (33.4 fF in the core, 11.1 fF in the outputs) and
-126.7 fF on node B (88.0 and 38.7 fF), from the same run's extraction at tt. The sizing code
-carries those loads, so the schematic alone runs about 10% higher in f0 (161 MHz at tt in
-`signoff sim --schematic`). The mismatch figures changed slightly when the generated schematics were redrawn as circuits,
-because the devices are netlisted in a new order and each draws its own mismatch in turn; the
-device lines themselves are unchanged. The drawn blocks' own configurations end SIGNOFF PASS:
-`signoff/core.toml` holds node A's capacitance in the core (230 to 270 fF) and carries the
-planted layout fault, and `signoff/outputs.toml` holds the BP copy's current per um against one
-M2 unit (0.98 to 1.02). `doc/layout.png` (written by `make layout-png`) shows both layouts.
+The extracted wiring puts 31.3 fF on node A and 74.9 fF on node B at tt, both wholly inside the
+filter block, and the sizing code carries those loads, so the schematic alone runs 3.5% higher in
+f0 (155 MHz at tt in `signoff sim --schematic`). The block's own configuration,
+`signoff/filter.toml`, ends SIGNOFF PASS in the same CI run: DRC, LVS, the planted layout fault
+(`tests/faults/source_strap.patch`, caught by LVS), and the project row `copy_ratios`, which
+holds each copy's current per unit against one unit of M2 and of M1 (0.95 to 1.05, with A and B
+held at their tt levels; 0.997 to 1.026 over the three corners).
 
 The f0 spread follows the spread of the `res_high_po` sheet resistance, which alone exceeds the
 10% stretch goal. `make crossings` ran the short benches once at the crossings of the
-specification's ranges, and `doc/crossings.md` holds its table, with f0 against VDD at tt
-(2.4% from 1.62 to 1.98 V). Every row holds at every crossing. The worst THD there is
--38.4 dBc, at ff with high R and C, 1.62 V and -40 C, and the worst ripple 0.256 uA/mV, at ss
-with low R and C, 1.62 V and 85 C.
-`doc/response.png` (written by `make plots` from the same sign-off run) shows the AC responses
-and the wake-up envelopes at the three corners.
+specification's ranges on the earlier circuit, whose core and outputs were drawn as two blocks
+and sized for 146 MHz, and `doc/crossings.md` holds that table, with f0 against VDD at tt (2.4%
+from 1.62 to 1.98 V). Every row held at every crossing there. It has not been run again on the
+filter block. `doc/response.png` (written by `make plots` from the CI run's sign-off) shows the
+AC responses and the wake-up envelopes at the three corners.
 
 ## Sizing
 
@@ -131,7 +129,7 @@ bounds stay open on `signoff/pending` after three recorded attempts (`doc/failur
 the transcapacitances between A and B from an AC run with both nodes held at their own levels,
 the copies k and m from the output currents in that run, the compression current and the
 second-order term from a fit to the THD drive's harmonics, and the enable's time constant from
-BP's current after EN rises. Its f0 then comes from the model's own AC run, 2.0 to 2.1% above the
+BP's current after EN rises. Its f0 then comes from the model's own AC run, 1.8 to 1.9% above the
 circuit's at the three corners, and its Q is 4 to 5% low. The planted fault
 `tests/faults/cascode_lines.patch` swaps the cascode lines at the filter block and is caught
 through the model's LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
@@ -161,7 +159,7 @@ the pending list, `signoff/pending`, which also names every part of the specific
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 4 min 13 s.
+full run, on a clean clone with an empty HOME on 8 cores, took 3 min 22 s.
 
 ## Repository
 

@@ -47,28 +47,29 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 ## Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and
-C, 1.98 V, 85 C). Every figure below comes from one sign-off run, `signoff run
-signoff/viobiq.toml`, with the core and the outputs simulated from their extracted layouts
-(Magic, capacitance only) and the two bias leaves from their schematics with junction areas and
-wire-load estimates. Because two leaves stay schematic, signoff's own table labels each row "on
-the schematic". Model figures come from the `model` bench of the same run. Min and max are taken
-over the three corners, and over -40, 27 and 85 C at each corner where the row says so.
+C, 1.98 V, 85 C). Every figure below except the noise rows comes from one sign-off run, `signoff
+run signoff/viobiq.toml` in the last clean-clone CI run, with the filter block (the core and the
+outputs) simulated from its extracted layout (Magic, capacitance only) and the two bias leaves
+from their schematics with junction areas and wire-load estimates. Because two leaves stay
+schematic, signoff's own table labels each row "on the schematic". Model figures come from the
+`model` bench of the same run. Min and max are taken over the three corners, and over -40, 27 and
+85 C at each corner where the row says so.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| BP centre frequency | tt | | 145.9 | | MHz | extracted |
-| BP centre frequency | corners at -40, 27 and 85 C | 126.4 | 145.9 | 171.4 | MHz | extracted |
-| BP centre frequency | tt, 30 mismatch samples | 141.8 | | 150.5 | MHz | extracted |
-| Centre-frequency sigma over mean | tt, 30 samples | | 1.10 | | % | extracted |
-| Q | corners at -40, 27 and 85 C | 0.998 | 1.011 | 1.016 | | extracted |
-| Q | tt, 30 mismatch samples | 0.972 | | 1.072 | | extracted |
-| Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.25 | 2.28 | 2.36 | dB | extracted |
-| Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.4 | -17.2 | dB | extracted |
-| THD at BP | 5 uA peak at f0 | -47.8 | -44.2 | -39.8 | dBc | extracted |
-| Wake-up to within 1 dB | 2 uA peak at f0 | 264 | 315 | 399 | ns | extracted |
+| BP centre frequency | tt | | 149.8 | | MHz | extracted |
+| BP centre frequency | corners at -40, 27 and 85 C | 129.6 | 149.8 | 175.9 | MHz | extracted |
+| BP centre frequency | tt, 30 mismatch samples | 146.2 | | 153.4 | MHz | extracted |
+| Centre-frequency sigma over mean | tt, 30 samples | | 1.12 | | % | extracted |
+| Q | corners at -40, 27 and 85 C | 1.003 | 1.015 | 1.022 | | extracted |
+| Q | tt, 30 mismatch samples | 0.962 | | 1.060 | | extracted |
+| Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.26 | 2.29 | 2.36 | dB | extracted |
+| Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.4 | -17.3 | dB | extracted |
+| THD at BP | 5 uA peak at f0 | -47.9 | -44.3 | -40.0 | dBc | extracted |
+| Wake-up to within 1 dB | 2 uA peak at f0 | 256 | 314 | 405 | ns | extracted |
 | Supply power, loads included | tt, no signal | | 730 | | uW | extracted |
 | Power-down current, with the mixer source | fast | | 0.014 | | uA | extracted |
-| Supply ripple at f0, as input current | | 0.131 | 0.148 | 0.167 | uA/mV | extracted |
+| Supply ripple at f0, as input current | | 0.143 | 0.161 | 0.180 | uA/mV | extracted |
 | Reference current after a 10 us ramp | | 6.99 | 9.98 | 14.1 | uA | schematic |
 | IN quiescent level | | 0.254 | 0.349 | 0.453 | V | extracted |
 | BP quiescent current | | 105 | 153 | 219 | uA | extracted |
@@ -76,13 +77,15 @@ over the three corners, and over -40, 27 and 85 C at each corner where the row s
 | Input-referred noise density at f0 | .noise estimate | 18.8 | 22.8 | 26.8 | pA/rtHz | extracted |
 | BP output noise, f0/1.6 to 1.6 f0 | .noise estimate | 170 | 215 | 264 | nA rms | extracted |
 | In-band signal-to-noise ratio | 5 uA peak at f0 | 21.1 | 23.1 | 25.3 | dB | extracted |
-| Model f0 against the circuit | | 1.97 | 1.98 | 2.11 | % | model |
-| Model Q against the circuit | | 4.3 | 4.9 | 5.4 | % | model |
-| Model enable time constant | | 133 | 134 | 141 | ns | model |
+| Model f0 against the circuit | | 1.78 | 1.81 | 1.92 | % | model |
+| Model Q against the circuit | | 4.2 | 4.7 | 5.1 | % | model |
+| Model enable time constant | | 132 | 135 | 141 | ns | model |
 
 The quiescent levels and currents are the operating point of the model bench's whole-circuit run.
 The noise rows come from `make noise`, an estimate from ngspice `.noise` of the whole circuit,
-because ngspice's devices are silent in a transient. The 20 kohm source alone gives 0.80 to
+because ngspice's devices are silent in a transient. That run, like the curves of `make
+model-records` and `make psrr` below, was made on the earlier circuit, whose core and outputs
+were drawn as two blocks and sized for 146 MHz, and has not been run again on the filter block. The 20 kohm source alone gives 0.80 to
 0.99 pA/rtHz, so the filter's own devices set the noise, M2 first.
 
 ## Main curves
@@ -90,13 +93,13 @@ because ngspice's devices are silent in a transient. The 20 kohm source alone gi
 ![AC responses and wake-up at the three corners](response.png)
 
 `doc/response.png` (written by `make plots` from the sign-off run) gives the BP and LP responses
-and the wake-up envelopes at tt, slow and fast, on the extracted core and outputs.
+and the wake-up envelopes at tt, slow and fast, on the extracted filter block.
 
 ![THD against input amplitude](thd_amplitude.png)
 
 `doc/thd_amplitude.png` and `doc/thd_amplitude.csv` (written by `make model-records`) give THD
 against the input amplitude from 1 to 40 uA peak on the model at the three corners, with points
-of the whole circuit with its core and outputs extracted at tt and slow. The model and the
+of the whole circuit with the earlier core and outputs extracted at tt and slow. The model and the
 circuit agree within 0.2 dB up to 20 uA, and within 0.6 dB at 40 uA at slow. THD rises 6 dB for
 each doubling of the input, because the distortion is second order.
 
@@ -118,7 +121,11 @@ ripple equals at BP, from 1 MHz to 1 GHz at the three corners. It is 0.13 to 0.1
 rises to 0.32 to 0.36 uA/mV at the upper edge of the band, 1.6 f0. Below the band the BP gain
 falls, so a ripple there reads as a larger input current.
 
-![Layout of the core and the outputs](layout.png)
+![Layout of the filter block](layout.png)
+
+`doc/layout.png` (written by `make layout-png`) shows the filter block, 3661 um2. `doc/rc.md`
+(written by `make rc`) gives its wiring resistance: the drawn wiring alone takes f0 1.3% lower,
+and Magic's whole resistance network 4.9% (tt), which is open against the layout's 1% budget.
 
 ## Model
 
@@ -138,8 +145,8 @@ response falls faster than the model's (the model reads 1.9 dB above the circuit
 because of the cascodes' source nodes. Its enable is one time constant, matched where BP's
 quiescent current last enters 10% of its final value. The circuit itself waits about 180 ns after EN
 while the reference starts, then overshoots to 208 uA before settling at 153 uA (tt), and the model
-shows neither. These observations come from the model bench's own waveforms at tt in the last CI
-run.
+shows neither. These observations come from the model bench's own waveforms at tt in a CI run of
+the earlier circuit, whose core and outputs were drawn as two blocks.
 
 ## Application notes
 
@@ -154,17 +161,19 @@ The next stage's input mirror must be a diode from VDD that leaves the cascoded 
 1.2 V and does not.
 
 **Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP
-as 0.13 to 0.17 uA of input current, and 0.36 uA at worst at the band's upper edge, so VDD
-should be clean to about 1 mV in the band for a 5 uA signal.
+as 0.14 to 0.18 uA of input current, and the earlier circuit's supply record reached 0.36 uA at
+the band's upper edge, so VDD should be clean to about 1 mV in the band for a 5 uA signal.
 
 **Enable timing.** EN may be driven by a standard cell. The filter is settled within 1 dB
-264 ns (fast) to 399 ns (slow) after EN rises, and with EN low it draws 14 nA at fast. The
-receiver's duty cycle should allow 400 ns after EN before the first sample is used.
+256 ns (fast) to 405 ns (slow) after EN rises, and with EN low it draws 14 nA at fast. The
+receiver's duty cycle should allow 450 ns after EN before the first sample is used.
 
 ## Open and missed rows
 
 The stretch row on the centre-frequency spread across corners is missed: 17.5% against 10%,
 because the sheet resistance of `res_high_po` alone moves more than 10% over the corners. Every
-other row of the specification is met. The sizing code's own targets report two misses (the
+other row of the specification is met. The layout's own resistance budget is open: with Magic's
+resistance network f0 falls 4.9%, Q 5.1% and BP's gain 0.41 dB at tt, against 1% and 0.2 dB, most
+of it in the resistors that Magic places at device terminals (`doc/rc.md`). The sizing code's own targets report two misses (the
 parasitic share of C1 and C2 and the BP cascode's room at one crossing), and the README says
 what they are.
