@@ -324,23 +324,17 @@ draw::run {
 
     # M2C: D2 rises on met2, A leaves its drains through the stack at na_x
     draw::vstrap m2 $d2_link $track_d2 $source_strap 0.3
-    # M1C: D1 rises on met4 past the D2 and LP tracks
-    # two cuts a level at each end, because one via2 and via3 pair is 7 ohm
-    foreach x $d1_links {
-        foreach offset {-0.2 0.2} {
-            draw::via 2 4 [expr {$x + $offset}] $track_d1
-            draw::via 2 4 [expr {$x + $offset}] $source_strap
+    # M1C and MLPC: D1 and DLP rise on met4 past the tracks above theirs, with two cuts a
+    # level at each end, because one via2 and via3 pair is 7 ohm
+    foreach {links level track} [list $d1_links 2 $track_d1 $dlp_links 3 $track_dlp] {
+        foreach x $links {
+            foreach offset {-0.2 0.2} {
+                draw::via $level 4 [expr {$x + $offset}] $track
+                draw::via 2 4 [expr {$x + $offset}] $source_strap
+            }
+            draw::vstrap m4 $x $track $source_strap 0.9
+            draw::hstrap m2 [expr {$x - 0.385}] [expr {$x + 0.385}] $source_strap 0.4
         }
-        draw::vstrap m4 $x $track_d1 $source_strap 0.9
-        draw::hstrap m2 [expr {$x - 0.385}] [expr {$x + 0.385}] $source_strap 0.4
-    }
-    foreach x $dlp_links {
-        foreach offset {-0.2 0.2} {
-            draw::via 3 4 [expr {$x + $offset}] $track_dlp
-            draw::via 2 4 [expr {$x + $offset}] $source_strap
-        }
-        draw::vstrap m4 $x $track_dlp $source_strap 0.9
-        draw::hstrap m2 [expr {$x - 0.385}] [expr {$x + 0.385}] $source_strap 0.4
     }
     foreach x $dbp_links {
         draw::via 2 3 $x $source_strap
