@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_mirror core outputs
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/filter.spice
-BENCHES := ac function wake thd power pd startup supply model
+BENCHES := ac function wake thd power pd startup supply enable model
 OSDI := build/model/viobiq.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -51,7 +51,7 @@ schematics: sizing
 
 # The drawn blocks follow the sizing output, so a re-size needs only this rerun
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/gds/filter.gds
+LAYOUTS := build/gds/filter.gds build/gds/bias_ref.gds build/gds/bias_mirror.gds
 
 layout: $(LAYOUTS)
 
@@ -64,7 +64,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl build/sizing/core_sizes.json build
 	@test -s $@
 
 layout-png: $(LAYOUTS)
-	klayout -zz -rd filter=build/gds/filter.gds -rd out=doc/layout.png -r layout/picture.py
+	klayout -zz -rd filter=build/gds/filter.gds -rd bias_ref=build/gds/bias_ref.gds \
+	  -rd bias_mirror=build/gds/bias_mirror.gds -rd out=doc/layout.png -r layout/picture.py
 
 model: $(OSDI)
 
@@ -95,23 +96,24 @@ plots: $(STAMP)
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # each block's short benches once at the crossings of the specification's ranges, outside CI.
-# The runs go one at a time, because simultaneous runs share the drawn blocks' extraction.
-CROSSING_BENCHES := ac function thd supply startup stack
-CROSSINGS := tt slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
+# One signoff sim a bench takes every crossing, three at a time.
+CROSSING_BENCHES := ac function thd supply startup wake stack
+CROSSINGS := slow $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/^name = "|"$$/, ""); print; c = 0}' crossings/crossings.toml)
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 crossings: netlists layout $(STAMP)
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(CROSSINGS); do \
-	    [ $$corner != tt ] || [ $$bench = ac ] || continue; \
-	    flags="--samples 0"; [ $$bench != stack ] || flags="$$flags --schematic"; \
-	    echo "$$bench $$corner"; \
-	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner $$flags \
-	      > build/crossings/$$bench.$$corner.log 2>&1; \
-	    cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
-	    cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv 2>/dev/null; \
-	  done; \
-	done
+	  corners="$(subst $(space),$(comma),$(CROSSINGS))"; \
+	  [ $$bench != ac ] || corners="tt,$$corners"; \
+	  flags="--samples 0 -j 3"; [ $$bench != stack ] || flags="$$flags --schematic"; \
+	  echo "$$bench"; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corners $$flags \
+	    > build/crossings/$$bench.log 2>&1; \
+	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv 2>/dev/null; \
+	done; true
 	$(PYTHON) doc/crossings.py build/crossings --benches $(CROSSING_BENCHES)
 
 # two-tone and THD against amplitude on the model, from a model-bench run at each corner
@@ -152,7 +154,7 @@ clean:
 # (outside CI). Each view has its own configuration, so its runs stay in build/rc. signoff sim
 # exits 1 when a row is unmet, which the resistance view may be, so rc.table judges each run by
 # its figures instead.
-RC_CELLS ?= filter
+RC_CELLS ?= filter bias_ref bias_mirror
 RC_CONFIG ?= signoff/viobiq.toml
 RC_LEVELS ?=
 RC_LAYOUTS ?= $(RC_CELLS:%=build/gds/%.gds)

@@ -9,6 +9,11 @@ vlogic VLOGIC 0 {vdd}
 ven ENI 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
 xdut VDD 0 EN IN BP LP viobiq
+* reference current, read from a copy of MREF outside the block on its buffered VBN
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * mixer at rest, left at the enabled level of IN
 iin 0 IN dc 0
@@ -36,13 +41,13 @@ let level = v(in)
 alter vq dc = $&level
 alter rsource = 20k
 
-save i(vdd) i(vq) v(en) @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) i(vq) v(en) i(vrefsense)
 tran 1n 2.9u 0 5n
 let ivdd = -i(vdd)
 let isource = i(vq)
 let en = v(en)
 wrdata tran.txt ivdd isource en
-let iref_wave = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref_wave = i(vrefsense)
 meas tran iref find iref_wave at=290n
 echo "probe iref $&iref"
 echo "probe en_fall 300e-9"

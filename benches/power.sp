@@ -9,6 +9,11 @@ vlogic VLOGIC 0 {vdd}
 ven ENI 0 dc {vdd} pulse(0 {vdd} 50n 1n 1n 10u 20u)
 xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
 xdut VDD 0 EN IN BP LP viobiq
+* reference current, read from a copy of MREF outside the block on its buffered VBN
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * mixer at rest, returned to IN's own level
 iin 0 IN dc 0
@@ -34,10 +39,10 @@ let level = v(in)
 alter vq dc = $&level
 alter rsource = 20k
 
-save i(vdd) @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) i(vrefsense)
 tran 1n 1.5u 0 5n
 let ivdd = -i(vdd)
-let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrefsense)
 wrdata tran.txt ivdd iref
 .endc
 .end

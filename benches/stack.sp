@@ -7,6 +7,11 @@ vlogic VLOGIC 0 {vdd}
 ven ENI 0 {vdd}
 xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
 xdut VDD 0 EN IN BP LP viobiq
+* reference current, read from a copy of MREF outside the block on its buffered VBN
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * mixer at rest, returned to IN's own level
 iin 0 IN dc 0
@@ -30,7 +35,7 @@ let level = v(in)
 alter vq dc = $&level
 alter rsource = 20k
 op
-let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrefsense)
 echo "probe iref $&iref"
 
 * device probes need the schematic, whose instance names they use
@@ -50,5 +55,13 @@ echo "probe sat_m1 $&sat_m1"
 echo "probe sat_m1c $&sat_m1c"
 echo "probe sat_m2 $&sat_m2"
 echo "probe sat_m2c $&sat_m2c"
+
+* room of the line sources, which sit between VDD and their lines
+let room_sg2 = abs(@m.xdut.xmir.xmsg2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmir.xmsg2.msky130_fd_pr__pfet_01v8[vdsat])
+echo "probe room_sg2 $&room_sg2"
+let room_sc1 = abs(@m.xdut.xmir.xmsc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmir.xmsc1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "probe room_sc1 $&room_sc1"
+let room_sc2 = abs(@m.xdut.xmir.xmsc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmir.xmsc2.msky130_fd_pr__pfet_01v8[vdsat])
+echo "probe room_sc2 $&room_sc2"
 .endc
 .end

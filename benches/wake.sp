@@ -9,10 +9,20 @@ vlogic VLOGIC 0 {vdd}
 ven ENI 0 pwl(0 0 100n 0 101n {vdd})
 xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
 xdut VDD 0 EN IN BP LP viobiq
+* reference current, read from a copy of MREF outside the block on its buffered VBN
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * the settled copy, enabled from the start
 xsten VLOGIC 0 0 VLOGIC VLOGIC SEN sky130_fd_sc_hd__buf_2
 xsettled VDD 0 SEN SIN SBP SLP viobiq
+* and the settled copy's from a copy of MREF outside the block on its buffered VBN
+esrefgate sREFG 0 xsettled.vbn 0 1
+vsrefsense sREFG sREFD 0
+xsrefcopy sREFD sREFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * mixers, 2 uA peak, each returned to the enabled level of IN
 iin 0 IN dc 0 sin(0 0 150meg)
@@ -60,14 +70,14 @@ echo "probe fdrive $&fdrive"
 alter @iin[sin] = [ 0 2u $&fdrive ]
 alter @isin[sin] = [ 0 2u $&fdrive ]
 let tmax = 1 / (fdrive * 40)
-save i(vsensebp) i(vssensebp) v(en) @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id] @m.xsettled.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+save i(vsensebp) i(vssensebp) v(en) i(vrefsense) i(vsrefsense)
 tran $&tmax 2.1u 0 $&tmax
 let ibp = i(vsensebp)
 let ibp_settled = i(vssensebp)
 let en = v(en)
 wrdata tran.txt ibp ibp_settled en
-let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
-let iref_settled = @m.xsettled.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrefsense)
+let iref_settled = i(vsrefsense)
 let iref_end = iref[length(iref) - 1]
 let iref_settled_end = iref_settled[length(iref_settled) - 1]
 echo "probe iref $&iref_end"

@@ -15,14 +15,14 @@ def load(path):
         return tomllib.load(handle)
 
 
-def rows_by_about():
-    """Rows that bind at every corner, keyed by the text that signoff's table prints."""
+def limits():
+    """Every row that binds at every corner, by name, with its bounds and unit."""
     rows = {}
     for path in CONFIGS:
         for spec in load(path).get("spec", []):
             if "corners" in spec or "samples" in spec:
                 continue
-            rows[spec.get("about", spec["name"])] = spec["name"]
+            rows[spec["name"]] = spec
     return rows
 
 
@@ -31,28 +31,50 @@ def crossings():
     return [corner for corner in config["corner"]]
 
 
-def read_table(path):
-    """Rows of a table.md that signoff sim wrote, as dictionaries."""
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    table = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise ValueError(f"{path}: ragged row {line!r}")
-        table.append(dict(zip(header, cells)))
-    return table
-
-
-def own_f0(path):
-    """f0 at the crossing's own temperature, from the values that signoff sim wrote."""
+def read_values(path):
+    """Values that one signoff sim run over every crossing wrote, keyed by crossing and row.
+    A run at another temperature than its crossing's own is named 'CROSSING temp=T'."""
+    values = {}
     with path.open() as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") == "bp_f0_typ":
-                return float(row["value"])
-    raise ValueError(f"{path}: no bp_f0_typ value")
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values table")
+        for line in reader:
+            where = line["where"].split()
+            if not where:
+                raise ValueError(f"{path}: a value with no corner")
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ValueError(f"{path}: {line['row']} at {line['where']} is not a number") from None
+            entry = values.setdefault((where[0], line["row"]), {"values": [], "own": None,
+                                                                "netlist": line.get("netlist", "")})
+            entry["values"].append(value)
+            if len(where) == 1:
+                entry["own"] = value
+    return values
+
+
+def judge(spec, values):
+    """The worst value of a row at one crossing, and whether it holds."""
+    if "min" in spec and "max" not in spec:
+        worst = min(values)
+    elif "max" in spec and "min" not in spec:
+        worst = max(values)
+    else:
+        middle = (spec["min"] + spec["max"]) / 2
+        worst = max(values, key=lambda value: abs(value - middle))
+    held = spec.get("min", -float("inf")) <= worst <= spec.get("max", float("inf"))
+    return worst, held
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
 
 
 def main(argv=None):
@@ -62,45 +84,57 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.md")
     args = parser.parse_args(argv)
 
-    wanted = rows_by_about()
+    rows = limits()
     names = ["slow"] + [corner["name"] for corner in crossings()]
     results, failures, f0, own = [], [], {}, {}
-    for name in ["tt"] + names:
-        for bench in args.benches:
+    for bench in args.benches:
+        path = args.runs / f"{bench}.csv"
+        try:
+            values = read_values(path)
+        except (OSError, ValueError) as error:
+            failures.append(("every crossing", bench, str(error)))
+            continue
+        expected = [name for name in rows if rows[name]["figure"].split(".")[0] == bench]
+        for name in ["tt"] + names:
             if name == "tt" and bench != "ac":
                 continue
-            path = args.runs / f"{bench}.{name}.md"
-            try:
-                table = read_table(path)
-            except (OSError, ValueError) as error:
-                failures.append((name, bench, str(error)))
-                continue
-            if bench == "ac":
-                try:
-                    own[name] = own_f0(path.with_suffix(".csv"))
-                except (OSError, ValueError) as error:
-                    failures.append((name, bench, str(error)))
-            for row in table:
-                row_name = wanted.get(row["Row"])
-                if row_name is None:
+            for row_name in expected:
+                entry = values.get((name, row_name))
+                if entry is None:
+                    failures.append((name, bench, f"no value of {row_name}; see build/crossings/{bench}.log"))
                     continue
                 if row_name == "bp_f0_high":
-                    f0.setdefault(name, {})["high"] = float(row["Greatest"])
-                    f0[name]["low"] = float(row["Least"])
-                if name != "tt" and row_name not in ("bp_f0_high", "bp_f0_low"):
-                    results.append((name, row_name, row))
+                    f0.setdefault(name, {})["high"] = max(entry["values"])
+                    f0[name]["low"] = min(entry["values"])
+                if row_name == "bp_f0_low":
+                    continue
+                if name == "tt":
+                    continue
+                if row_name == "bp_f0_high":
+                    continue
+                worst, held = judge(rows[row_name], entry["values"])
+                status = ("met" if held else "missed") + f" on the {entry['netlist'] or 'netlist'}"
+                results.append((name, row_name, limit_text(rows[row_name]), worst,
+                                rows[row_name].get("unit", ""), status))
+            if bench == "ac":
+                typical = values.get((name, "bp_f0_typ"))
+                if typical is None or typical["own"] is None:
+                    failures.append((name, bench, "no f0 at the crossing's own temperature"))
+                else:
+                    own[name] = typical["own"]
 
     corners = {corner["name"]: corner for corner in crossings()}
     corners["slow"] = {"process": "ss", "res": "high", "vdd": 1.62, "temp": -40}
     for corner in corners.values():
         corner.setdefault("res", "typical")
     out = ["# Crossings", "",
-           "Generated by `make crossings` (doc/crossings.py); do not edit. Each crossing ran",
-           "`signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` once, outside CI,",
-           "with the core and the outputs extracted and the bias leaves on their schematics (signoff's",
-           "status column then reads \"on the schematic\"). The `stack` bench runs on the schematics",
-           "alone, because it probes devices by their schematic names. The f0 rows also run each",
-           "crossing at -40, 27 and 85 C.", "",
+           "Generated by `make crossings` (doc/crossings.py); do not edit. Each bench ran once over",
+           "every crossing, `signoff sim crossings/crossings.toml BENCH --corner LIST --samples 0`, outside CI,",
+           "with every leaf drawn and extracted, and the wires between the leaves as the top level",
+           "estimates them. Signoff's status reads \"on the schematic\" because the kit's EN buffer",
+           "cell is simulated from its SPICE netlist. The `stack` bench runs on the schematics alone,",
+           "because it probes devices by their schematic names. The f0 rows also run each crossing",
+           "at -40, 27 and 85 C.", "",
            "| Crossing | Transistors | R and C | VDD (V) | Temperature (C) |", "|---|---|---|---|---|"]
     for name in names:
         corner = corners[name]
@@ -128,8 +162,8 @@ def main(argv=None):
 
     out += ["", "## Rows at each crossing", "", "| Crossing | Row | Limit | Value | Unit | Status |",
             "|---|---|---|---|---|---|"]
-    for name, row_name, row in results:
-        out.append(f"| {name} | {row_name} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Status']} |")
+    for name, row_name, limit, worst, unit, status in results:
+        out.append(f"| {name} | {row_name} | {limit} | {worst:.5g} | {unit} | {status} |")
 
     if failures:
         out += ["", "## Runs that failed", "", "| Crossing | Bench | What |", "|---|---|---|"]

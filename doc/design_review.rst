@@ -9,7 +9,8 @@ definitions. Rows 17 to 23 come from a review of the first circuit (its netlists
 at the corners and crossings, waveforms, and AC runs from the supply and for noise, all on the
 schematic), and rows 24 to 28 from an independent reading of the plan revised after it. Rows 29
 to 31 come from a review of the drawn circuit, whose core and outputs were extracted again with
-resistance. No limit was eased.
+resistance, and rows 32 to 34 from a review of the reference and the bias mirror at the hot
+crossings before they were drawn. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +232,28 @@ resistance. No limit was eased.
      - The BP copy's ten units, M2's two, the LP copy's three and M1's four share one centroid in
        one mirror-symmetric row, with a dummy at each end of it and of the middle cluster.
      - ``copy_ratios`` on the drawn block; ``function``; the gains in ``make rc``
+   * - 32
+     - Wake-up took 458 ns at ss with high R and C, 1.62 V and 85 C, a crossing that no run covered,
+       against the 400 ns that the documents stated. VC2 (about 120 kohm into 1.1 pF) settled
+       last, 200 to 330 mV low when BP first came within 1 dB.
+     - weakens margin; a wrong datasheet figure
+     - The VC2 line carries 10 uA with half the resistor and three decoupling units (0.47 pF)
+       instead of seven, so it slews and settles with the other lines. ``wake`` runs at every
+       crossing in ``make crossings``, and that crossing was added.
+     - ``wake``; ``make crossings``
+   * - 33
+     - The line sources MSC2 and MSG2 ran in triode at 85 C and 1.62 V: MSC2 40 mV under VDSsat at
+       ss with high R and 130 mV at ss with low R, MSG2 65 mV.
+     - weakens margin
+     - The line sources and VBP's diode moved to L = 0.7 um at a twelfth of the old current per
+       square, near weak inversion (VDSsat 0.12 V when hot), and the sizing code holds VC2 135 mV
+       below VDD at ss with low R and 85 C. The stack's rows are held at every crossing.
+     - ``stack_line_sources`` in ``crossings/crossings.toml``
+   * - 34
+     - EN drove the parking pfets directly, so EN from a 1.62 V buffer with VDD at 1.98 V left the
+       reference 10% low and VC2 153 mV low.
+     - weakens the interface
+     - EN passes through two inverters on VDD inside the bias mirror. The first has a strong nfet
+       and a weak pfet, so any high from 0.7 VDD up serves, and the second gives the reference
+       and the VPB park a gate at VDD.
+     - ``enable_level`` (EN from buffers on 1.62 V and on 0.7 VDD)

@@ -163,6 +163,89 @@ proc draw::device {name model x y args} {
         extent [list [expr {$x + $exlo}] [expr {$y + $eylo}] [expr {$x + $exhi}] [expr {$y + $eyhi}]]]
 }
 
+# Devices of the sizing output, by name
+proc draw::read_sizes {path} {
+    package require json
+    set handle [open $path]
+    set document [json::json2dict [read $handle]]
+    close $handle
+    return [dict get $document devices]
+}
+
+# Generator arguments for one device of the sizing; each finger's width is rounded to 10 nm
+proc draw::kit {sizes device args} {
+    set entry [dict get $sizes $device]
+    set nf [dict get $entry nf]
+    set finger [format %.2f [expr {[dict get $entry w] / $nf}]]
+    return [list [dict get $entry model] w $finger l [dict get $entry l] nf $nf {*}$args]
+}
+
+# A device spec's tap ring about the origin, learnt once by placing a probe copy
+namespace eval draw {variable probed [dict create]}
+
+proc draw::ring_about {spec} {
+    variable probed
+    if {![dict exists $probed $spec]} {
+        set name probe[dict size $probed]
+        set probe [device $name [lindex $spec 0] 0 0 {*}[lrange $spec 1 end]]
+        select cell $name
+        delete
+        dict set probed $spec [dict get $probe ring]
+    }
+    return [dict get $probed $spec]
+}
+
+proc draw::ring_width {spec} {
+    lassign [ring_about $spec] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+proc draw::ring_height {spec} {
+    lassign [ring_about $spec] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# A transistor placed by its ring's lower left corner
+proc draw::place {name spec left bottom} {
+    lassign [ring_about $spec] x1 y1
+    return [device $name [lindex $spec 0] [expr {$left - $x1}] [expr {$bottom - $y1}] \
+                {*}[lrange $spec 1 end]]
+}
+
+# Top or bottom gate contacts of a placed device
+proc draw::gates_at {geometry side} {
+    lassign [dict get $geometry ring] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set found {}
+    foreach gate [dict get $geometry gates] {
+        if {($side eq "top") == ([lindex $gate 1] > $middle)} {lappend found $gate}
+    }
+    return $found
+}
+
+# A gate capacitor unit: its gate contacted at both ends, which quarters the poly's resistance,
+# and its diffusion tied on met1 to the ring beside it, whose sides carry met1, because the
+# charge returns through the ring and its local interconnect alone is 1 kohm a side. Such rings
+# stand apart, since two cells' contacts on one shared side would not line up.
+# Returns the point where the top gate contact meets met2.
+proc draw::capacitor_unit {geometry} {
+    lassign [dict get $geometry ring] x1 y1 x2 y2
+    foreach column [dict get $geometry columns] {
+        lassign $column x low high
+        set side [expr {$x < ($x1 + $x2) / 2.0 ? $x1 + 0.05 : $x2 - 0.05}]
+        foreach fraction {0.2 0.5 0.8} {
+            set y [expr {$low + $fraction * ($high - $low)}]
+            rect m1 $side [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        }
+    }
+    lassign [lindex [gates_at $geometry top] 0] x top
+    lassign [lindex [gates_at $geometry bottom] 0] x bottom
+    via 1 2 $x [expr {$top + 0.045}]
+    via 1 2 $x [expr {$bottom - 0.045}]
+    vstrap m2 $x [expr {$bottom - 0.045}] [expr {$top + 0.045}] 0.32
+    return [list $x [expr {$top + 0.045}]]
+}
+
 proc draw::begin {cell} {
     variable top $cell
     load $cell

@@ -1,7 +1,6 @@
 # filter: the core and the outputs as one block, each device placed and each net drawn for it
 
 source [file join [file dirname [info script]] draw.tcl]
-package require json
 
 # The parking switch is not sized by the sizing code, so its size comes from the schematic
 proc netlist_size {path name} {
@@ -16,21 +15,6 @@ proc netlist_size {path name} {
     error "$path holds no device $name"
 }
 
-proc read_sizes {path} {
-    set handle [open $path]
-    set document [json::json2dict [read $handle]]
-    close $handle
-    return [dict get $document devices]
-}
-
-# Generator arguments for one device of the sizing; each finger's width is rounded to 10 nm
-proc kit {sizes device args} {
-    set entry [dict get $sizes $device]
-    set nf [dict get $entry nf]
-    set finger [format %.2f [expr {[dict get $entry w] / $nf}]]
-    return [list [dict get $entry model] w $finger l [dict get $entry l] nf $nf {*}$args]
-}
-
 proc column {geometry index} {return [lindex [dict get $geometry columns] $index]}
 
 proc columns_x {geometry parity} {
@@ -43,45 +27,12 @@ proc columns_x {geometry parity} {
     return $xs
 }
 
-proc gates_at {geometry side} {
-    set found {}
-    foreach gate [dict get $geometry gates] {
-        lassign $gate x y
-        set centre [expr {([lindex [dict get $geometry ring] 1] + [lindex [dict get $geometry ring] 3]) / 2.0}]
-        if {($side eq "top") == ($y > $centre)} {lappend found $gate}
-    }
-    return $found
-}
-
 # Rings of equal height share a side. Unequal ones can't, because their contact cuts would
 # not line up, so they stand a tap spacing apart.
 proc next_origin {right previous height left} {
     if {$right == 0} {return $left}
     if {abs($previous - $height) < 0.001} {return [expr {$right - 0.17 + $left}]}
     return [expr {$right + 0.3 + $left}]
-}
-
-# A gate capacitor unit: its gate contacted at both ends, which quarters the poly's resistance,
-# and its diffusion tied on met1 to the ring beside it, whose sides carry met1, because the
-# charge returns through the ring and its local interconnect alone is 1 kohm a side. Such rings
-# stand apart, since two cells' contacts on one shared side would not line up.
-# Returns the point where the top gate contact meets met2.
-proc capacitor_unit {geometry} {
-    lassign [dict get $geometry ring] x1 y1 x2 y2
-    foreach column [dict get $geometry columns] {
-        lassign $column x low high
-        set side [expr {$x < ($x1 + $x2) / 2.0 ? $x1 + 0.05 : $x2 - 0.05}]
-        foreach fraction {0.2 0.5 0.8} {
-            set y [expr {$low + $fraction * ($high - $low)}]
-            draw::rect m1 $side [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-        }
-    }
-    lassign [lindex [gates_at $geometry top] 0] x top
-    lassign [lindex [gates_at $geometry bottom] 0] x bottom
-    draw::via 1 2 $x [expr {$top + 0.045}]
-    draw::via 1 2 $x [expr {$bottom - 0.045}]
-    draw::vstrap m2 $x [expr {$bottom - 0.045}] [expr {$top + 0.045}] 0.32
-    return [list $x [expr {$top + 0.045}]]
 }
 
 # Half width and height of a device's tap ring, and its bottom below the origin
@@ -92,7 +43,7 @@ proc ring_of {geometry x y} {
 
 draw::run {
     draw::begin filter
-    set sizes [read_sizes build/sizing/core_sizes.json]
+    set sizes [draw::read_sizes build/sizing/core_sizes.json]
 
     # neighbouring rings share one side of taps
     set tap 0.17
@@ -102,8 +53,8 @@ draw::run {
     # One row of rings, mirror-symmetric about its middle, so that M1, M2 and both copies
     # share one centroid. The M1 and LP units sit together in the middle, the M2 and BP units
     # in two clusters either side, and each cluster and each row end has a dummy.
-    set unit_a [kit $sizes M1 viagb 100 topc 1 botc 0]
-    set unit_b [kit $sizes M2 viagb 100 topc 0 botc 1]
+    set unit_a [draw::kit $sizes M1 viagb 100 topc 1 botc 0]
+    set unit_b [draw::kit $sizes M2 viagb 100 topc 0 botc 1]
     set row {
         DUMMY_BL b  MBP_1 b  MBP_2 b  MBP_3 b  M2_1 b  MBP_4 b  MBP_5 b
         DUMMY_AL a  M1_1 a  MLP_1 a  M1_2 a  MLP_2 a  M1_3 a  MLP_3 a  M1_4 a  DUMMY_AR a
@@ -230,8 +181,8 @@ draw::run {
     set cascodes {M2C M2C M1C M1C MLPC MLPC MBPC MBPC}
     set probes [dict create]
     foreach {name device} $cascodes {
-        set probe [draw::device ${name}_probe {*}[lrange [kit $sizes $device viagb 100] 0 0] 0 0 \
-                       {*}[lrange [kit $sizes $device viagb 100] 1 end]]
+        set probe [draw::device ${name}_probe {*}[lrange [draw::kit $sizes $device viagb 100] 0 0] 0 0 \
+                       {*}[lrange [draw::kit $sizes $device viagb 100] 1 end]]
         dict set probes $name [ring_of $probe 0 0]
         select cell ${name}_probe
         delete
@@ -253,7 +204,7 @@ draw::run {
     set placed [dict create]
     foreach {name device} $cascodes {
         lassign [dict get $probes $name] left below rightside
-        set args [kit $sizes $device viagb 100]
+        set args [draw::kit $sizes $device viagb 100]
         dict set placed $name [draw::device $name {*}[lrange $args 0 0] [expr {[dict get $origins $name] + $shift}] \
                                    [expr {$cascode_base + $below}] {*}[lrange $args 1 end]]
     }
@@ -274,7 +225,7 @@ draw::run {
         if {$device eq "MPARK"} {
             set spec [list nfet_01v8 {*}[netlist_size build/netlist/core.spice MPARK] {*}$args]
         } else {
-            set spec [kit $sizes $device {*}$args]
+            set spec [draw::kit $sizes $device {*}$args]
         }
         set probe [draw::device ${name}_probe {*}[lrange $spec 0 0] 0 0 {*}[lrange $spec 1 end]]
         lassign [ring_of $probe 0 0] left below rightside above
@@ -348,8 +299,8 @@ draw::run {
     set vc2_y [expr {$na_bus + 1.55}]
     foreach {name line pick} {M2C VC2 1 M1C VC1 3 MLPC VC1 1 MBPC VC2 6} {
         set geometry [dict get $placed $name]
-        set bottom [gates_at $geometry bottom]
-        set top [gates_at $geometry top]
+        set bottom [draw::gates_at $geometry bottom]
+        set top [draw::gates_at $geometry top]
         set x [lindex [lindex $bottom $pick] 0]
         set bottom_y [lindex [lindex $bottom 0] 1]
         set top_y [lindex [lindex $top 0] 1]
@@ -386,7 +337,7 @@ draw::run {
 
     # A's capacitors: sources and drains on the strip, gates on the A bus
     foreach name {CA_1 CA_2} {
-        lassign [capacitor_unit [dict get $lefts $name]] gate_x gate_y
+        lassign [draw::capacitor_unit [dict get $lefts $name]] gate_x gate_y
         draw::vstrap m2 $gate_x $gate_y $na_bus 0.32
     }
     set park [dict get $lefts MPARK]
@@ -396,14 +347,14 @@ draw::run {
     draw::via 1 2 $park_drain [expr {($low + $high) / 2.0}]
     draw::vstrap m2 $park_drain [expr {($low + $high) / 2.0}] $na_bus 0.26
     lassign [lindex [dict get $park gates] 0] enb_x enb_y
-    set ca_gate [lindex [lindex [gates_at [dict get $lefts CA_1] top] 0] 0]
+    set ca_gate [lindex [lindex [draw::gates_at [dict get $lefts CA_1] top] 0] 0]
     draw::hstrap m2 [expr {$ca_gate - 0.16}] [expr {$na_x + 0.185}] $na_bus 0.32
 
     # bias sources on VDD above the cascodes
 
     set pfet_base [expr {max($na_bus, $vc2_y) + 0.8}]
-    set mb1_spec [kit $sizes MB1 viagt 100 topc 0 botc 1]
-    set mb2_spec [kit $sizes MB2 viagt 100 topc 0 botc 1]
+    set mb1_spec [draw::kit $sizes MB1 viagt 100 topc 0 botc 1]
+    set mb2_spec [draw::kit $sizes MB2 viagt 100 topc 0 botc 1]
     set probe [draw::device MB1_probe {*}[lrange $mb1_spec 0 0] 0 0 {*}[lrange $mb1_spec 1 end]]
     lassign [ring_of $probe 0 0] left below rightside above
     select cell MB1_probe
@@ -419,7 +370,7 @@ draw::run {
 
     # sources up to the ring's top side, gates on VPB along the bottom, drains to A and B
     set pfet_drain_y [expr {[lindex [column $mb1 0] 1] + 0.6}]
-    set vpb_y [lindex [lindex [gates_at $mb1 bottom] 0] 1]
+    set vpb_y [lindex [lindex [draw::gates_at $mb1 bottom] 0] 1]
     set vdd_y [expr {max([lindex [dict get $mb1 ring] 3], [lindex [dict get $mb2 ring] 3])}]
     foreach geometry [list $mb1 $mb2] {
         set ring_top [lindex [dict get $geometry ring] 3]
@@ -432,8 +383,8 @@ draw::run {
         draw::rect m1 $rx1 [expr {$ry2 - 0.2}] $rx2 [expr {$vdd_y + 0.6}]
     }
     draw::rect m1 [lindex [dict get $mb1 ring] 0] $vdd_y [lindex [dict get $mb2 ring] 2] [expr {$vdd_y + 0.6}]
-    set vpb_xs [concat [lmap gate [gates_at $mb1 bottom] {lindex $gate 0}] \
-                       [lmap gate [gates_at $mb2 bottom] {lindex $gate 0}]]
+    set vpb_xs [concat [lmap gate [draw::gates_at $mb1 bottom] {lindex $gate 0}] \
+                       [lmap gate [draw::gates_at $mb2 bottom] {lindex $gate 0}]]
     draw::rect m1 [expr {[tcl::mathfunc::min {*}$vpb_xs] - 0.145}] [expr {$vpb_y - 0.115}] \
                   [expr {[tcl::mathfunc::max {*}$vpb_xs] + 0.145}] [expr {$vpb_y + 0.115}]
     set mb1_drains [columns_x $mb1 1]
@@ -456,7 +407,7 @@ draw::run {
 
     # B's capacitors in one row under the unit row, leaving room to their right for B's array
     set cb_top -2.0
-    set cb_spec [kit $sizes CB viagl 100 viagr 100]
+    set cb_spec [draw::kit $sizes CB viagl 100 viagr 100]
     set probe [draw::device CB_probe {*}[lrange $cb_spec 0 0] 0 0 {*}[lrange $cb_spec 1 end]]
     lassign [ring_of $probe 0 0] left below rightside above
     select cell CB_probe
@@ -468,12 +419,12 @@ draw::run {
         set geometry [draw::device CB_$index {*}[lrange $cb_spec 0 0] $x [expr {$cb_top - $above}] \
                           {*}[lrange $cb_spec 1 end]]
         set cb_bottom [lindex [dict get $geometry ring] 1]
-        lassign [capacitor_unit $geometry] gate_x gate_y
+        lassign [draw::capacitor_unit $geometry] gate_x gate_y
         draw::via 2 4 $gate_x $gate_y
         lappend cb_gates $gate_x
         set x [expr {$x + $left + $rightside + 0.3}]
     }
-    set cb_gate_y [expr {$cb_top - $above + [lindex [lindex [gates_at $probe top] 0] 1] + 0.045}]
+    set cb_gate_y [expr {$cb_top - $above + [lindex [lindex [draw::gates_at $probe top] 0] 1] + 0.045}]
     draw::hstrap m4 [expr {[lindex $cb_gates 0] - 0.3}] [expr {[lindex $cb_gates end] + 0.3}] $cb_gate_y 0.6
     foreach x [lrange $cb_gates 1 end] {
         if {[lsearch $cb_gates $x] % 2} {draw::vstrap m4 $x $cb_gate_y $in_low 0.6}
@@ -481,10 +432,10 @@ draw::run {
     draw::rect m1 -1.0 [expr {$cb_bottom - 0.03}] [lindex $cb_gates end] [expr {$cb_bottom + 0.2}]
 
     # VG2's capacitors in two rows of seven, one ring side shared between the rows
-    set cg_spec [kit $sizes CG viagl 100 viagr 100]
+    set cg_spec [draw::kit $sizes CG viagl 100 viagr 100]
     set probe [draw::device CG_probe {*}[lrange $cg_spec 0 0] 0 0 {*}[lrange $cg_spec 1 end]]
     lassign [ring_of $probe 0 0] left below rightside above
-    set cg_gate_offset [lindex [lindex [gates_at $probe top] 0] 1]
+    set cg_gate_offset [lindex [lindex [draw::gates_at $probe top] 0] 1]
     select cell CG_probe
     delete
     set cg_top [expr {$cb_bottom - 1.0}]
@@ -497,7 +448,7 @@ draw::run {
             incr index
             set geometry [draw::device CG_$index {*}[lrange $cg_spec 0 0] $x $y {*}[lrange $cg_spec 1 end]]
             set row_bottom [lindex [dict get $geometry ring] 1]
-            set last [lindex [capacitor_unit $geometry] 0]
+            set last [lindex [draw::capacitor_unit $geometry] 0]
             set x [expr {$x + $left + $rightside + 0.3}]
         }
         set bus_y [expr {$y + $cg_gate_offset + 0.045}]

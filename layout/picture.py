@@ -3,12 +3,12 @@ import os
 
 import pya
 
-WIDTH = 700
-HEIGHT = 1000
+WIDTH = 1200
+HEIGHT = 460
 SPACE = 10.0
 
-# filter and out come from klayout's -rd options
-paths = {"filter": filter}  # noqa: F821
+# the paths and out come from klayout's -rd options
+paths = {"bias_ref": bias_ref, "bias_mirror": bias_mirror, "filter": filter}  # noqa: F821
 for path in paths.values():
     if not os.path.exists(path):
         raise SystemExit(f"{path} missing")

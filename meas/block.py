@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from meas import MeasureError
-from meas.guard import read_probes
+from meas.guard import design_iref, read_probes
+from meas.post import Corner
 
 SIZES = Path("build/sizing/core_sizes.json")
 
@@ -57,7 +58,18 @@ def bench_copy(folder, sizes_path):
     return figures
 
 
-BENCHES = {"copy": bench_copy}
+def bench_iref(folder, sizes_path):
+    """The reference current, and its ratio to the schematic's design value at this corner."""
+    probes = read_probes(folder / "run.log")
+    if "iref" not in probes:
+        raise MeasureError("the deck printed no probe iref")
+    corner = Corner(os.environ)
+    iref_ua = abs(probes["iref"]) * 1e6
+    design = design_iref(corner.process, corner.res, corner.temp)
+    return {"iref_ua": iref_ua, "iref_ratio": iref_ua / design}
+
+
+BENCHES = {"copy": bench_copy, "iref": bench_iref}
 
 
 def main(argv=None):

@@ -139,6 +139,11 @@ def bench_supply(folder, corner):
     return {"ripple_ua_per_mv": ripple_ua_per_mv(supply, gain)}
 
 
+LINE_SOURCES = ("sg2", "sc1", "sc2")
+LINES = ("vbn", "vbp", "vpb", "vg2", "vc1", "vc2")
+ENABLE_COPIES = ("low", "weak")
+
+
 def stack_margins(va, vb, saturation):
     """Room of each half of the stack under A over its two saturation voltages, in mV."""
     low = vb - saturation["M1"] - saturation["M1C"]
@@ -161,6 +166,12 @@ def bench_stack(folder, corner):
         for index, device in enumerate(("M1", "M1C", "M2", "M2C")):
             room = nodes[index + 1] - nodes[index] - saturation[device]
             figures[f"{device.lower()}_mv"] = 1e3 * room
+    sources = [f"room_{line}" for line in LINE_SOURCES]
+    if any(name in probes for name in sources):
+        missing = [name for name in sources if name not in probes]
+        if missing:
+            raise MeasureError(f"the deck printed no probe {', '.join(missing)}")
+        figures["line_source_mv"] = 1e3 * min(probes[name] for name in sources)
     return figures
 
 
@@ -191,6 +202,22 @@ def bench_pd(folder, corner):
     return {"i_ua": powerdown_current(supply, source) * 1e6}
 
 
+def bench_enable(folder, corner):
+    """Largest move of a bias line when EN comes from a buffer on 1.62 V or on 0.7 VDD
+    instead of one on VDD, in mV, and the EN level at which the enable trips, over VDD."""
+    probes = guard.read_probes(folder / "run.log")
+    _reference(probes, corner)
+    names = [f"{line}_{copy}" for line in LINES for copy in ("full", *ENABLE_COPIES)]
+    missing = [name for name in names if name not in probes]
+    if missing:
+        raise MeasureError(f"the deck printed no probe {', '.join(missing)}")
+    if "trip_share" not in probes:
+        raise MeasureError("the deck printed no probe trip_share")
+    return {"line_shift_mv": 1e3 * max(abs(probes[f"{line}_{copy}"] - probes[f"{line}_full"])
+                                       for line in LINES for copy in ENABLE_COPIES),
+            "trip_share": probes["trip_share"]}
+
+
 def bench_startup(folder, corner):
     probes = guard.read_probes(folder / "run.log")
     for name in ("iref", "istart"):
@@ -211,6 +238,7 @@ BENCHES = {
     "stack": bench_stack,
     "pd": bench_pd,
     "startup": bench_startup,
+    "enable": bench_enable,
 }
 
 

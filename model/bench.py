@@ -31,6 +31,14 @@ xloadlp NLP NLP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.
 vsenselp NLP LP 0
 """
 
+# the reference current, read from a copy of MREF outside the block on its buffered VBN
+REFERENCE_COPY = """\
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
+"""
+
 CONTROL_START = """\
 .control
 set num_threads=1
@@ -50,7 +58,7 @@ op
 """
 
 IREF = """\
-let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrefsense)
 echo "probe iref $&iref"
 """
 
@@ -109,7 +117,7 @@ def open_top(folder):
 def circuit(run):
     top = ROOT / "spice" / "viobiq.spice"
     text = ("* viobiq whole circuit: AC and the THD drive\n" + run.includes(run.netlist, top)
-            + run.supplies() + "xdut VDD 0 EN IN BP LP viobiq\n"
+            + run.supplies() + "xdut VDD 0 EN IN BP LP viobiq\n" + REFERENCE_COPY
             + "iin 0 IN dc 0 ac 1 sin(0 0 150meg)\nrsource IN VQ 20k\nvq VQ 0 0.4\n" + LOADS
             + CONTROL_START + LEVEL + IREF + f"""\
 let ibp0 = i(vsensebp)
@@ -208,7 +216,7 @@ def open_loop(run):
     columns = "iar iai ibr ibi bpr bpi lpr lpi"
     text = ("* viobiq open loop: nodes A and B held at their own levels\n"
             + run.includes(run.netlist, top) + run.supplies()
-            + "xdut VDD 0 EN IN BP LP NA viobiq_open\n"
+            + "xdut VDD 0 EN IN BP LP NA viobiq_open\n" + REFERENCE_COPY
             + "vfa FA 0 dc 0 ac 0\nrfa FA NA 1e12\nvfb FB 0 dc 0 ac 0\nrfb FB IN 1e12\n" + LOADS
             + CONTROL_START + """\
 op

@@ -18,6 +18,9 @@ DROP_BOUND_MV = 2.0
 # nets of the loop: A is NA and B is IN
 LOOP_NETS = (("A", "NA"), ("B", "IN"))
 SUBSTRATE = ("VSS", "VSUBS")
+# the lines that the bias blocks hand on, at the top level
+LINE_NETS = ("VBN", "VBP", "VPB", "VG2", "VC1", "VC2")
+LINE_BOUND_MV = 2.0
 FIGURES = {"ac": ("f0_mhz", "q"), "function": ("bp_db", "lp_db", "gain_err_db"), "op": ("iref_ua",)}
 
 
@@ -84,6 +87,35 @@ def corner_drops(runs, config, cells, corner, view="rc"):
     if missing:
         raise TableError(f"no drawn cell holds {', '.join(missing)}")
     return found
+
+
+def line_levels(runs):
+    """Each bias line's DC level in the rc, short and wiring views, by corner."""
+    levels = {}
+    for corner in CORNERS:
+        levels[corner] = {}
+        for view in ("rc", "short", "wiring"):
+            voltages = drops.read_raw(runs / "sim" / view / "spec" / "op" / corner / "op.raw")
+            for net in LINE_NETS:
+                node = f"xdut.{net.lower()}"
+                if node not in voltages:
+                    raise TableError(f"the {view} view's operating point at {corner} has no node {node}")
+                levels[corner].setdefault(net, {})[view] = voltages[node]
+    return levels
+
+
+def line_rows(levels):
+    rows = []
+    for net in LINE_NETS:
+        cells, worst = [], 0.0
+        for corner in CORNERS:
+            level = levels[corner][net]
+            move = (level["rc"] - level["short"]) * 1e3
+            alone = (level["wiring"] - level["short"]) * 1e3
+            worst = max(worst, abs(move))
+            cells.append(f"{level['short']:.4f} V | {round(move, 3) + 0.0:+.3f} | {round(alone, 3) + 0.0:+.3f}")
+        rows.append(f"| {net} | {' | '.join(cells)} | {verdict(worst <= LINE_BOUND_MV)} |")
+    return rows
 
 
 def capacitance(runs, cells):
@@ -191,7 +223,9 @@ def main(argv=None):
                             for corner in CORNERS}
         caps = capacitance(runs, args.cells)
         coupling = duplicated_coupling(runs, args.cells)
-        text = document(args, results, raw, check, by_corner, wiring_by_corner, caps, coupling)
+        levels = line_levels(runs)
+        text = document(args, results, raw, check, by_corner, wiring_by_corner, caps, coupling,
+                        levels)
     except (TableError, FlowError, NetlistError, MeasureError) as error:
         print(f"rc.table: {error}", file=sys.stderr)
         return 1
@@ -215,7 +249,7 @@ def check_lines(results, check):
     return lines
 
 
-def document(args, results, raw, check, by_corner, wiring_by_corner, caps, coupling):
+def document(args, results, raw, check, by_corner, wiring_by_corner, caps, coupling, levels):
     labelled = [net for net in caps["signoff"] if net in caps["plain"]]
     for net in [net for _, net in LOOP_NETS] + labelled:
         if abs(caps["plain"].get(net, 0) - caps["signoff"].get(net, 0)) > 0.01:
@@ -328,6 +362,17 @@ def document(args, results, raw, check, by_corner, wiring_by_corner, caps, coupl
         f"| {' | '.join(f'{corner}, wiring (mV)' for corner in CORNERS)} | Result |",
         "|---|---|---|---|" + "---|" * (2 * len(CORNERS)) + "---|",
         *drop_rows(by_corner, wiring_by_corner),
+        "",
+        "## Bias line levels",
+        "",
+        "Each line that the reference and the bias mirror hand on, at the top level, in the short view "
+        "and its move with resistance (the rc view against the short view, and the wiring view "
+        f"against the short view). No line may move more than {LINE_BOUND_MV:g} mV.",
+        "",
+        "| Line | " + " | ".join(f"{corner} level | {corner} move (mV) | {corner} wiring (mV)"
+                               for corner in CORNERS) + " | Result |",
+        "|---|" + "---|---|---|" * len(CORNERS) + "---|",
+        *line_rows(levels),
     ]
     return "\n".join(lines) + "\n"
 

@@ -7,6 +7,11 @@ vlogic VLOGIC 0 {vdd}
 ven ENI 0 {vdd}
 xen ENI 0 0 VLOGIC VLOGIC EN sky130_fd_sc_hd__buf_2
 xdut VDD 0 EN IN BP LP viobiq
+* reference current, read from a copy of MREF outside the block on its buffered VBN
+erefgate REFG 0 xdut.vbn 0 1
+vrefsense REFG REFD 0
+xrefcopy REFD REFG 0 0 sky130_fd_pr__nfet_01v8 L=5.6 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
++ nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 mult=1
 
 * mixer, a Norton source returned to IN's own level
 iin 0 IN dc 0 ac 1
@@ -52,7 +57,7 @@ let level = v(in)
 alter vq dc = $&level
 alter rsource = 20k
 op
-let iref = @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrefsense)
 echo "probe iref $&iref"
 let polyohm = -1 / i(vpolyvalue)
 echo "probe poly_ohm $&polyohm"

@@ -18,6 +18,7 @@ CROSSINGS = ("ss_low_cold", "ss_low_hot", "ff_high_cold", "ff_high_hot", "ff_low
              "ff_low_hot")
 ALL_CORNERS = ("tt", "tt_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot") + CROSSINGS
 SLOW_CORNERS = ("slow_cold", "slow_hot")
+HOT_LINE_CORNERS = ("ss_low_hot",)
 STACK = ("M1", "M1C", "M2", "M2C")
 FINGER_WIDTH = 10.0
 RESISTOR = "res_high_po_0p35"
@@ -232,7 +233,8 @@ class Core:
         density = reference["vbp_density"] * scale
         vsg = 1.0
         for _ in range(4):
-            vsg = fit.vgs_for_current(density, 2.0, vsg, width=reference["vbp_width"])
+            vsg = fit.vgs_for_current(density, reference["source_l"], vsg,
+                                      width=reference["vbp_width"])
         return vsg
 
     def line_op(self, sizes, corner, scale, vdd, name):
@@ -463,7 +465,8 @@ class Core:
             suffix = LINE_NAMES[name]
             width = grid(device.total_w * line["current"] / op.current)
             sizes["MR" + suffix] = Size(device.model, width, device.l)
-            sizes["MS" + suffix] = fingered("pfet_01v8", line["current"] / density, 2.0)
+            sizes["MS" + suffix] = fingered("pfet_01v8", line["current"] / density,
+                                            self.design["reference"]["source_l"])
             heads = self.line_resistance("tt", 0.0)
             sizes["R" + suffix] = Size(RESISTOR, self.design["reference"]["resistor_width"],
                                        grid((nodes[line["node"]] / line["current"] - heads)
@@ -591,13 +594,18 @@ class Core:
 
     def line_room(self, points, name, headroom):
         """How far a line's node can rise at tt before the line comes within the headroom of
-        VDD at slow."""
+        VDD at slow, or within its source's own room at the hot crossing with low R."""
         room = []
         for point in points:
             corner = point["corner"]
             if corner in SLOW_CORNERS:
-                follow = point["scale"] * self.resistance_ratio(corner)
-                room.append((point["vdd"] - point["lines"][name] - headroom) / follow)
+                need = headroom
+            elif corner in HOT_LINE_CORNERS:
+                need = self.design["targets"]["line_headroom_hot"]
+            else:
+                continue
+            follow = point["scale"] * self.resistance_ratio(corner)
+            room.append((point["vdd"] - point["lines"][name] - need) / follow)
         return min(room)
 
     def size(self):

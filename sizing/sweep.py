@@ -45,8 +45,7 @@ class Device:
 
 # 0.3, 0.6, 1.2 and 2.5 um stay out of the fit and serve as held-out points.
 # Narrow nfet fingers sit in other model bins and carry up to 20% less current per um at
-# L = 0.15 um, so the nfet is also swept at 1, 2 and 5 um. The 4 um pfet serves the line sources,
-# which carry 7% more per um than the 8 um VBP diode that they mirror.
+# L = 0.15 um, so the nfet is also swept at 1, 2 and 5 um, and the pfet at 4 um.
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", 1,
                         (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0),

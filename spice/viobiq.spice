@@ -4,12 +4,13 @@
 * met1/met2 with fringe, for the lengths that a floor plan of the four blocks gives.
 
 .subckt viobiq VDD VSS EN IN BP LP
-xref VDD VSS EN ENB VBN VBP bias_ref
-xmir VDD VSS EN ENB VBN VBP VPB VG2 VC1 VC2 bias_mirror
+xref VDD VSS ENI ENB VBN VBP bias_ref
+xmir VDD VSS EN ENB ENI VBN VBP VPB VG2 VC1 VC2 bias_mirror
 xfilt VDD VSS ENB IN NA VPB VG2 VC1 VC2 BP LP filter
 
 * enable, 150 um across the block
 cwenb ENB VSS 15f
+cweni ENI VSS 6f
 * reference lines, 60 um
 cwvbn VBN VSS 6f
 cwvbp VBP VSS 6f

@@ -140,6 +140,66 @@ def test_stack_margins_split_at_node_b():
     assert (low, high) == (pytest.approx(70), pytest.approx(340))
 
 
+def _stack_log(path, **extra):
+    probes = {"iref": 1.0e-05, "va": 0.92, "vb": 0.35, "vx1": 0.21, "vx2": 0.58, "sat_m1": 0.14,
+              "sat_m1c": 0.09, "sat_m2": 0.17, "sat_m2c": 0.06, **extra}
+    (path / "run.log").write_text("".join(f"probe {name} {value}\n" for name, value in probes.items()))
+
+
+def _typical(tmp_path, monkeypatch):
+    table = tmp_path / "iref.csv"
+    table.write_text("process,res,temp,vdd,iref_ua\ntt,typ,-40,1.8,10\ntt,typ,85,1.8,10\n")
+    monkeypatch.setattr(guard, "DESIGN_TABLE", table)
+    return post.Corner({"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_VDD": "1.8"})
+
+
+def test_stack_takes_the_tightest_line_source(tmp_path, monkeypatch):
+    corner = _typical(tmp_path, monkeypatch)
+    _stack_log(tmp_path, room_sg2=0.09, room_sc1=0.43, room_sc2=0.028)
+    figures = post.bench_stack(tmp_path, corner)
+    assert figures["line_source_mv"] == pytest.approx(28)
+    assert figures["m2_mv"] == pytest.approx(60)
+
+
+def test_stack_needs_every_line_source_once_one_is_printed(tmp_path, monkeypatch):
+    corner = _typical(tmp_path, monkeypatch)
+    _stack_log(tmp_path, room_sg2=0.09, room_sc2=0.028)
+    with pytest.raises(MeasureError, match="room_sc1"):
+        post.bench_stack(tmp_path, corner)
+
+
+# enable levels
+
+def _enable_log(path, shifts):
+    levels = {"vbn": 0.71, "vbp": 1.21, "vpb": 0.70, "vg2": 1.37, "vc1": 1.03, "vc2": 1.40}
+    lines = ["probe iref 1.0e-05", "probe trip_share 0.46"]
+    for line, level in levels.items():
+        lines.append(f"probe {line}_full {level}")
+        for copy in ("low", "weak"):
+            lines.append(f"probe {line}_{copy} {level + shifts.get((line, copy), 0.0)}")
+    (path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_enable_takes_the_largest_move_of_either_copy(tmp_path, monkeypatch):
+    corner = _typical(tmp_path, monkeypatch)
+    _enable_log(tmp_path, {("vc2", "low"): -0.153, ("vbn", "weak"): 0.004})
+    figures = post.bench_enable(tmp_path, corner)
+    assert figures["line_shift_mv"] == pytest.approx(153)
+    assert figures["trip_share"] == pytest.approx(0.46)
+    _enable_log(tmp_path, {})
+    assert post.bench_enable(tmp_path, corner)["line_shift_mv"] == pytest.approx(0)
+
+
+def test_enable_needs_every_line(tmp_path, monkeypatch):
+    corner = _typical(tmp_path, monkeypatch)
+    _enable_log(tmp_path, {})
+    text = (tmp_path / "run.log").read_text().replace("probe vpb_weak", "probe vpb_weakest")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match="vpb_weak"):
+        post.bench_enable(tmp_path, corner)
+
+
 # wake-up
 
 def test_rising_edge_time():

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from meas import MeasureError, block
+from meas import MeasureError, block, guard
 
 
 def device(units):
@@ -129,3 +129,24 @@ def test_main_prints_the_figures(tmp_path, capsys):
 def test_main_fails_without_a_log(tmp_path, capsys):
     assert block.main(["copy", "--dir", str(tmp_path), "--sizes", str(write_sizes(tmp_path))]) == 1
     assert "error" in capsys.readouterr().out
+
+
+# reference current
+
+def test_reference_reads_against_its_design_value(tmp_path, monkeypatch):
+    table = tmp_path / "iref.csv"
+    table.write_text("process,res,temp,vdd,iref_ua\nss,high,-40,1.8,7.0\nss,high,27,1.8,8.6\n")
+    monkeypatch.setattr(guard, "DESIGN_TABLE", table)
+    for name, value in (("PROCESS", "ss"), ("RES", "high"), ("TEMP", "-40"), ("VDD", "1.62")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    write_log(tmp_path, iref=7.07e-6)
+    figures = block.bench_iref(tmp_path, tmp_path / "unused.json")
+    assert figures["iref_ua"] == pytest.approx(7.07)
+    assert figures["iref_ratio"] == pytest.approx(1.01)
+
+
+def test_reference_needs_its_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    write_log(tmp_path, iref=7.07e-6)
+    with pytest.raises(MeasureError, match="corner"):
+        block.bench_iref(tmp_path, tmp_path / "unused.json")

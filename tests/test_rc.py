@@ -199,3 +199,38 @@ def test_missing_figure_fails(tmp_path):
         table.run_figures(tmp_path, "rc", "ac", "tt")
     with pytest.raises(table.TableError):
         table.run_figures(tmp_path, "rc", "ac", "slow")
+
+
+# bias line levels
+
+def write_op(folder, levels):
+    folder.mkdir(parents=True)
+    names = [f"xdut.{net.lower()}" for net in levels]
+    lines = ["Title: op", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:"] + [f" {'0' if index == 0 else ''}\t{level}"
+                            for index, level in enumerate(levels.values())]
+    (folder / "op.raw").write_text("\n".join(lines) + "\n")
+
+
+def test_line_levels_move_by_the_resistance(tmp_path):
+    base = {net: 1.0 for net in table.LINE_NETS}
+    for corner in table.CORNERS:
+        write_op(tmp_path / "sim" / "short" / "spec" / "op" / corner, base)
+        write_op(tmp_path / "sim" / "wiring" / "spec" / "op" / corner, dict(base, VC1=1.0005))
+        write_op(tmp_path / "sim" / "rc" / "spec" / "op" / corner, dict(base, VC1=1.0025))
+    rows = table.line_rows(table.line_levels(tmp_path))
+    assert len(rows) == len(table.LINE_NETS)
+    vc1 = next(row for row in rows if row.startswith("| VC1 "))
+    assert "+2.500 | +0.500" in vc1 and vc1.endswith("outside |")
+    assert all(row.endswith("within |") for row in rows if row is not vc1)
+
+
+def test_line_levels_need_every_line(tmp_path):
+    levels = {net: 1.0 for net in table.LINE_NETS if net != "VBN"}
+    for view in ("short", "wiring", "rc"):
+        for corner in table.CORNERS:
+            write_op(tmp_path / "sim" / view / "spec" / "op" / corner, levels)
+    with pytest.raises(table.TableError, match="xdut.vbn"):
+        table.line_levels(tmp_path)

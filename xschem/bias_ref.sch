@@ -115,12 +115,12 @@ C {lab_pin.sym} 760 -500 0 1 {name=l322 lab=RS}
 T {to the source resistor below} 780 -490 0 0 0.15 0.15 {}
 T {VBP line} 1300 -1180 0 0 0.3 0.3 {}
 N 1340 -1100 1340 -970 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -940 0 0 {name=MBP W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -940 0 0 {name=MBP W=33.6 L=0.7 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1340 -940 0 1 {name=l328 lab=VDD}
-T {VBP diode, 1.25 uA/um at L 2} 1355 -985 0 0 0.15 0.15 {}
+T {VBP diode, near weak inversion for the sources' room} 1355 -985 0 0 0.15 0.15 {}
 N 1340 -910 1340 -880 {lab=VBP}
 N 1340 -880 1340 -590 {lab=VBP}
 N 1300 -940 1300 -880 {lab=VBP}

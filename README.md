@@ -110,7 +110,21 @@ M1C and MLPC stand directly over the middle cluster, MBPC over the right-hand on
 its track by short links. B's capacitors lie in one row under the rail, with room to their right
 for B's tuning array, and VG2's in two rows below them. A's capacitors and the parking switch
 stand left of M2C, with room beside them for A's array. MB1 and MB2 sit on top, on VDD.
-`doc/layout.png` (written by `make layout-png`) shows the block.
+
+`layout/bias_ref.tcl` draws the reference (91 by 61 um). The K = 4 pair and MREF stand in one
+row in the order dummy, MK1, MK2, MREF, MK3, MK4, dummy, so that MREF sits at the centroid of the
+four. The 32 source-resistor strips lie side by side under the pair in one ring with a dummy
+strip at each end, and string k takes strips k, 15 - k, 16 + k and 31 - k, one in each quarter
+of the array. The mirror pfets with their source resistors sit above the pair, and the start-up
+chain, its capacitor and its switches at the far side, away from the pair.
+`layout/bias_mirror.tcl` draws the bias mirror (112 by 23 um) as one row: each gate line's
+source beside its replica, then its resistor, its park and its decoupling units, in the order
+VG2, VC1 and VC2, then the two EN inverters and the VPB line. `doc/layout.png` (written by `make
+layout-png`) shows the three drawn blocks, from left to right the reference, the mirror and the
+filter. Each of the two has its own configuration (`signoff/bias_ref.toml` and
+`signoff/bias_mirror.toml`) with DRC, LVS, a planted layout fault caught by LVS, and one row on
+the block: the reference current against its design value after a 1 us supply ramp, and VC2's
+level.
 
 `make rc` extracts the block with Magic's resistance network and simulates it against sign-off's
 capacitance-only extraction (`doc/rc.md`, generated). Magic's resistance netlist counts every
@@ -150,8 +164,8 @@ the pending list, `signoff/pending`, which also names every part of the specific
 |---|---|
 | `make` | netlists the xschem leaves, runs the device sweeps, fits and sizes the core, and runs every testbench once at the typical corner |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | draws the filter block (core and outputs) with Magic from the sizing output into `build/gds/` |
-| `make layout-png` | writes `doc/layout.png` from the drawn block with KLayout |
+| `make layout` | draws the reference, the bias mirror and the filter block with Magic from the sizing output and the netlists into `build/gds/` |
+| `make layout-png` | writes `doc/layout.png` from the drawn blocks with KLayout |
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make model` | compiles `model/viobiq.va` with OpenVAF into `build/model/viobiq.osdi` |
 | `make model-records` | runs the model bench at tt, slow and fast, then the two-tone and THD-against-amplitude records (outside CI) |
@@ -170,8 +184,8 @@ full run, on a clean clone with an empty HOME on 8 cores, took 3 min 17 s.
 | `benches/` | ngspice testbenches, one for each figure group |
 | `meas/` | the measurements that turn a bench's waveforms into figures |
 | `sizing/` | device sweeps, fits and the sizing of the core from its parasitic transfer function |
-| `layout/` | `filter.tcl`, the Magic Tcl script of the filter block, its drawing helpers and the layout picture's script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic Tcl scripts of the drawn blocks (`bias_ref.tcl`, `bias_mirror.tcl`, `filter.tcl`), their drawing helpers and the layout picture's script |
+| `signoff/` | the sign-off configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
 | `model/` | the Verilog-A model, its bench and its records |
 | `crossings/` | the crossing corners and the stack rows, which `make crossings` runs outside CI |
 | `rc/` | the resistance extraction of the drawn blocks, its operating-point deck and the generator of `doc/rc.md` |
