@@ -518,6 +518,10 @@ class Core:
         start = [max(c1 - net.node_capacitance("A"), 0.01e-12) * 1e12,
                  max(c1 * ratio - net.node_capacitance("B"), 0.01e-12) * 1e12]
         solution, info, status, message = fsolve(error, start, full_output=True, xtol=1e-9)
+        # With another BLAS build fsolve can stall a hair from the root and say so; a solution
+        # within 1e-6 of f0 and Q is taken all the same.
+        if status != 1 and max(abs(value) for value in info["fvec"]) < 1e-6:
+            status = 1
         if status != 1 or min(solution) <= 0:
             raise SizingError(f"no capacitor values meet f0 and Q ({message.strip()})")
         return {"CA": solution[0] * 1e-12, "CB": solution[1] * 1e-12, "CG": cg}

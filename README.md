@@ -24,15 +24,15 @@ with the fix of each case is in `doc/design_review.rst`.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/viobiq.toml` (the run of `make
-test` in the last clean-clone CI run), in which the filter block (the core and the outputs) is
-simulated from its extracted layout (Magic, capacitance only) and `bias_ref` and `bias_mirror`
-from their xschem netlists with junction areas and the top level's wire-load estimates. Because
-two leaves stay schematic, signoff's own table prints every row as "met on the schematic"; its
-notes name the leaves simulated from schematics. The model's rows come from the `model` bench of
-the same run. The corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast
-(ff, low R and C, 1.98 V, 85 C). The rows bound at tt alone (f0 at tt, power, mismatch) ran
-there, power-down ran at fast, and every other row ran at all three corners, the f0 and Q rows at
--40, 27 and 85 C at each. "Where" names the corner of the worst value.
+test` in the last clean-clone CI run), in which every leaf (the reference, the bias mirror and the
+filter block) is simulated from its extracted layout (Magic, capacitance only), with the top
+level's wire-load estimates between the leaves. Signoff's own table prints every row as "met on
+the schematic", because the kit's EN buffer cell in the benches is simulated from its SPICE
+netlist. The model's rows come from the `model` bench of the same run. The corners are tt (1.8
+V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and C, 1.98 V, 85 C). The
+rows bound at tt alone (f0 at tt, power, mismatch) ran there, power-down ran at fast, and every
+other row ran at all three corners, the f0 and Q rows at -40, 27 and 85 C at each. "Where" names
+the corner of the worst value.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
@@ -64,12 +64,15 @@ holds each copy's current per unit against one unit of M2 and of M1 (0.95 to 1.0
 held at their tt levels; 0.997 to 1.026 over the three corners).
 
 The f0 spread follows the spread of the `res_high_po` sheet resistance, which alone exceeds the
-10% stretch goal. `make crossings` ran the short benches once at the crossings of the
-specification's ranges on the earlier circuit, whose core and outputs were drawn as two blocks
-and sized for 146 MHz, and `doc/crossings.md` holds that table, with f0 against VDD at tt (2.4%
-from 1.62 to 1.98 V). Every row held at every crossing there. It has not been run again on the
-filter block. `doc/response.png` (written by `make plots` from the CI run's sign-off) shows the
-AC responses and the wake-up envelopes at the three corners.
+10% stretch goal. `make crossings` runs the short benches and `wake` once at the crossings of the
+specification's ranges, and `doc/crossings.md` holds its last table, with f0 against VDD at tt
+(2.6% from 1.62 to 1.98 V). There the wake-up is 339.6 ns at the worst crossing, ss with high R and
+C at 1.62 V and 85 C, and every line source keeps at least 28 mV over its VDSsat (ss with low R and
+C at 1.62 V and 85 C). Every row holds at every crossing except the project's supply-ripple row
+at ss with low R and C, 1.62 V and 85 C (0.390 uA/mV against 0.3), where the BP cascode runs 33 mV
+into triode. That stack needs 1.63 V there, and the case stays open in `doc/failures.md`.
+`doc/response.png` (written by `make plots` from the CI run's sign-off) shows the AC responses and
+the wake-up envelopes at the three corners.
 
 ## Sizing
 
@@ -89,8 +92,9 @@ wiring on A and B (31 fF and 75 fF at tt, `[wire]` in `sizing/design.toml`) and 
 between the block's f0 and its model's (`extracted_f0_ratio`, 1.004). Its model still reads f0
 3.1% high against the bare schematic for a reason not yet found (`doc/failures.md`). Its report
 (`build/sizing/report.txt`) checks the plan's own targets, and two of them read MISS: the
-junction and wire share of C1 and C2 (20.9% against 10%, with the extracted wiring counted)
-and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-8 mV in the model).
+junction and wire share of C1 and C2 (20.1% against 10%, with the extracted wiring counted)
+and the BP cascode's room at ss with low R and C, 1.62 V and 85 C (-64 mV in the model, -33 mV on the
+schematic).
 
 ## Layout
 

@@ -5,8 +5,15 @@ duty-cycled receiver on SKY130, centred at 150 MHz with a Q near 1. Its only fil
 gate capacitances. A constant-gm reference on `res_high_po` sets every transconductance as a
 multiple of 1/R, so the centre frequency follows one kit resistor. The filter takes its signal as
 a current from the preceding mixer and gives both responses as currents sunk from the next stage's
-input mirrors. EN is the only control, and the filter settles within 400 ns of EN rising at every
-corner.
+input mirrors. EN is the only control, and the filter settles within 340 ns of EN rising at every
+corner and crossing of the specification's ranges (339.6 ns at ss with high R and C, 1.62 V and
+85 C, the worst, in the `make crossings` run of `doc/crossings.md`).
+
+The electrical characteristics come from the sign-off run, `signoff run signoff/viobiq.toml` in
+the last clean-clone CI run, with every leaf simulated from its extracted layout. The figures at
+the crossings come from `make crossings`, the noise from `make noise`, the supply-rejection curve
+from `make psrr`, the model's long records from `make model-records` and the wiring resistance from
+`make rc`. Those make records run outside CI, and each names its own run below.
 
 ## Block diagram
 
@@ -28,7 +35,7 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, the reference of every node capacitor |
-| EN | input | enable, CMOS level; low parks every gate line and stops every branch |
+| EN | input | enable, CMOS level on any supply from 0.7 VDD up; low parks every gate line and stops every branch |
 | IN | input | signal current from the mixer, at IN's own quiescent level |
 | BP | output | band-pass current, sunk from a diode load to VDD |
 | LP | output | low-pass current, sunk from a diode load to VDD |
@@ -42,7 +49,13 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 | Source resistance at IN | | 20 | | kohm |
 | Signal at IN, for THD under -35 dBc | | | 5 | uA peak |
 | Load at BP and LP | | `pfet_01v8_lvt` diode, W = 20 um, L = 0.5 um, from VDD | | |
+| EN high | 0.7 VDD | VDD | | V |
+| EN low | | 0 | 0.3 VDD | V |
 | EN edge | | from a `sky130_fd_sc_hd__buf_2` | | |
+
+EN drives two inverters on VDD inside the bias mirror, whose first trips at 0.456 to 0.463 VDD at
+the three corners (`enable` bench of the sign-off run). A high from a buffer on 1.62 V or on 0.7 VDD leaves every bias line
+where EN at VDD puts it (row `enable_level`, 0 mV).
 
 ## Electrical characteristics
 

@@ -56,6 +56,7 @@ simulations of the sizes that it returned.
 | f0 of 140 MHz at tt on the extracted core and outputs against 154 MHz on the schematic | The sizing counted 5 fF and 10 fF of wiring on A and B, against the 46 fF and 130 fF that the extracted blocks add | The wire loads on A and B carry the extracted figures. The schematic alone then runs 11% above the extracted blocks, so the model aims at 146 MHz extracted (145.8 MHz in the `ac` bench), which leaves 161.6 MHz on the schematic |
 | f0 of 155.7 MHz at tt on the first drawing of the filter block, against the 146 MHz aimed at (`signoff sim signoff/viobiq.toml ac --corner tt`) | The sizing still carried the wiring of the separate core and outputs (46 fF on A and 130 fF on B), against the 28.7 fF and 65.8 fF that the filter block adds | The wire loads carry the filter's extraction (31 fF and 75 fF in its final drawing), and with the schematic only 3.5% above the extracted block the model aims at 150 MHz, the middle of the band. `extracted_f0_ratio`, measured again on the block, is 1.004, and the block then runs at 149.8 MHz |
 | The sizing report read 0.205 V of line headroom at ss with low R and C, 1.62 V and 85 C, but said nothing of the BP copy and its cascode, which the schematic puts 18 and 8 mV over their VDSsat there | The BP copy and its cascode were evaluated at a fixed VDS, with no load on BP | The report gives VDS - VDSsat of MBP and MBPC with BP one load VSG below VDD and the cascode's source solved on its own curve. It reads 15 and -8 mV at that crossing, and within 8 mV of the schematic at tt and fast (160 and 304 mV at tt against 157 and 306 mV) |
+| The sizing stopped with "no capacitor values meet f0 and Q" in the clean-clone CI run, while the same sweeps, fits and code sized the core in the working tree | fsolve stalled a hair from the root and reported no progress. The two shells differed only in `OPENBLAS_CORETYPE`, which picks OpenBLAS's kernels and so the rounding of the solver's linear algebra | A solution whose f0 and Q errors are both under 1e-6 is taken. Both shells then give the same sizes |
 
 ## Reference
 
