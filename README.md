@@ -9,10 +9,11 @@ rail and no branch conducts, and after EN rises the filter settles in well under
 
 ```
          +-----------+  VBN,VBP  +-------------+  VPB,VG2,VC1,VC2  +--------+  IN,NA  +---------+
-EN ----->| bias_ref  |---------->| bias_mirror |------------------>|  core  |-------->| outputs |--> BP
-         | beta mult.|<---ENB----| ENB, parks  |-------ENB-------->| M1  M2 |         | cascoded|--> LP
-         +-----------+           +-------------+                   +--------+         +---------+
-                                                IN (mixer, 20 kohm source) --^
+         | bias_ref  |---------->| bias_mirror |------------------>|  core  |-------->| outputs |--> BP
+         | beta mult.|<-ENI,ENB--| EN buffer,  |-------ENB-------->| M1  M2 |         | cascoded|--> LP
+         +-----------+           | parks       |                   +--------+         +---------+
+EN ----------------------------->|             |                            ^
+                                 +-------------+    IN (mixer, 20 kohm source)
 ```
 
 The mixer's signal current enters node B (IN) of a two-integrator loop built from two nfets. M1 is
@@ -26,9 +27,8 @@ with the fix of each case is in `doc/design_review.rst`.
 Every figure below comes from one run of `signoff run signoff/viobiq.toml` (the run of `make
 test` in the last clean-clone CI run), in which every leaf (the reference, the bias mirror and the
 filter block) is simulated from its extracted layout (Magic, capacitance only), with the top
-level's wire-load estimates between the leaves. Signoff's own table prints every row as "met on
-the schematic", because the kit's EN buffer cell in the benches is simulated from its SPICE
-netlist. The model's rows come from the `model` bench of the same run. The corners are tt (1.8
+level's wire-load estimates between the leaves, and the kit's EN buffer in the benches is
+extracted from the kit's own layout. The model's rows come from the `model` bench of the same run. The corners are tt (1.8
 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and C, 1.98 V, 85 C). The
 rows bound at tt alone (f0 at tt, power, mismatch) ran there, power-down ran at fast, and every
 other row ran at all three corners, the f0 and Q rows at -40, 27 and 85 C at each. "Where" names
@@ -36,32 +36,36 @@ the corner of the worst value.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| BP centre frequency, tt, extracted | 135 to 165 MHz | 149.8 MHz | tt |
-| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 146.2 to 153.4 MHz | tt |
-| f0 against tt, every corner and temperature, extracted | 0.8 to 1.2 | 0.866 to 1.175 | slow 85 C, fast -40 C |
-| Q, every corner and temperature | 0.7 to 1.3 | 1.003 to 1.022 | |
-| Q, 30 mismatch samples | 0.7 to 1.3 | 0.962 to 1.060 | tt |
-| Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 2.36 dB | fast |
+| BP centre frequency, tt, extracted | 135 to 165 MHz | 148.9 MHz | tt |
+| BP centre frequency, 30 mismatch samples, extracted | 135 to 165 MHz | 145.9 to 152.0 MHz | tt |
+| f0 against tt, every corner and temperature, extracted | 0.8 to 1.2 | 0.871 to 1.173 | slow 85 C, fast -40 C |
+| Q, every corner and temperature | 0.7 to 1.3 | 0.997 to 1.021 | |
+| Q, 30 mismatch samples | 0.7 to 1.3 | 0.986 to 1.053 | tt |
+| Gain error, BP at f0 and LP at f0/8 | at most 3 dB | 2.45 dB | fast |
 | Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.3 dB | fast |
-| Wake-up to within 1 dB | at most 1000 ns | 405 ns | slow |
-| Supply power, loads included | at most 800 uW | 730 uW | tt |
-| Power-down current with the mixer source | at most 1 uA | 0.014 uA | fast |
-| THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -40.0 dBc | slow |
-| Reference current after a 10 us supply ramp | at least 1 uA | 6.99 uA | slow |
-| Start-up branch current after the ramp | at most 1% | 0.00003% | fast |
-| Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.180 uA/mV | fast |
-| f0 sigma over mean, 30 samples (stretch) | at most 2% | 1.12% | tt |
-| f0 spread across corners (stretch) | within 10% | 17.5%, missed | |
-| Model f0 against the transistors | at most 5% | 1.92% | fast |
-| Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.89 to 4.91, 0.766 to 0.771 | |
+| Wake-up to within 1 dB | at most 1000 ns | 334 ns | slow |
+| Supply power, loads included | at most 800 uW | 737 uW | tt |
+| Power-down current with the mixer source | at most 1 uA | 0.067 uA | fast |
+| THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -40.1 dBc | slow |
+| Reference current after a 10 us supply ramp | at least 1 uA | 7.01 uA | slow |
+| Start-up branch current after the ramp | at most 1% | 0.00004% | fast |
+| Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.206 uA/mV | fast |
+| Bias lines with EN from a 1.62 V or a 0.7 VDD buffer (project row) | at most 2 mV of change | 0 mV | |
+| EN level that enables, over VDD (project row) | 0.35 to 0.65 | 0.456 to 0.463 | slow |
+| f0 sigma over mean, 30 samples (stretch) | at most 2% | 0.98% | tt |
+| f0 spread across corners (stretch) | within 10% | 17.3%, missed | |
+| Model f0 against the transistors | at most 5% | 1.88% | fast |
+| Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.84 to 4.98, 0.762 to 0.769 | |
 
 The extracted wiring puts 31.3 fF on node A and 74.9 fF on node B at tt, both wholly inside the
-filter block, and the sizing code carries those loads, so the schematic alone runs 3.5% higher in
-f0 (155 MHz at tt in `signoff sim --schematic`). The block's own configuration,
-`signoff/filter.toml`, ends SIGNOFF PASS in the same CI run: DRC, LVS, the planted layout fault
-(`tests/faults/source_strap.patch`, caught by LVS), and the project row `copy_ratios`, which
-holds each copy's current per unit against one unit of M2 and of M1 (0.95 to 1.05, with A and B
-held at their tt levels; 0.997 to 1.026 over the three corners).
+filter block, and the sizing code carries those loads, so the schematic alone runs higher in f0.
+Each drawn block's own configuration ends SIGNOFF PASS in the same CI run: `signoff/filter.toml`
+with DRC, LVS, the planted layout fault (`tests/faults/source_strap.patch`, caught by LVS) and the
+project row `copy_ratios`, which holds each copy's current per unit against one unit of M2 and of
+M1 (0.95 to 1.05, with A and B held at their tt levels), and `signoff/bias_ref.toml` and
+`signoff/bias_mirror.toml`, each with DRC, LVS, a planted layout fault caught by LVS and its one
+row (the reference current within 0.95 to 1.05 of its design value, 1.004 to 1.006 at the three
+corners, and VC2 within 1.13 to 1.45 V, 1.173 to 1.404 V). `copy_ratios` reads 1.009 to 1.024.
 
 The f0 spread follows the spread of the `res_high_po` sheet resistance, which alone exceeds the
 10% stretch goal. `make crossings` runs the short benches and `wake` once at the crossings of the
@@ -170,14 +174,15 @@ the pending list, `signoff/pending`, which also names every part of the specific
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the reference, the bias mirror and the filter block with Magic from the sizing output and the netlists into `build/gds/` |
 | `make layout-png` | writes `doc/layout.png` from the drawn blocks with KLayout |
-| `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
+| `make crossings` | runs the short benches and `wake` once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make model` | compiles `model/viobiq.va` with OpenVAF into `build/model/viobiq.osdi` |
 | `make model-records` | runs the model bench at tt, slow and fast, then the two-tone and THD-against-amplitude records (outside CI) |
 | `make rc` | extracts the drawn blocks with Magic's resistance network, simulates them against sign-off's extraction at tt and slow, and writes `doc/rc.md` (outside CI) |
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 3 min 17 s.
+full run, on a clean clone with an empty HOME on 8 cores, took 17 min 17 s, with a `make rc` run
+sharing the same cores.
 
 ## Repository
 

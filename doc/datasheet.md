@@ -19,10 +19,11 @@ from `make psrr`, the model's long records from `make model-records` and the wir
 
 ```
          +-----------+  VBN,VBP  +-------------+  VPB,VG2,VC1,VC2  +--------+  IN,NA  +---------+
-EN ----->| bias_ref  |---------->| bias_mirror |------------------>|  core  |-------->| outputs |--> BP
-         | beta mult.|<---ENB----| ENB, parks  |-------ENB-------->| M1  M2 |         | cascoded|--> LP
-         +-----------+           +-------------+                   +--------+         +---------+
-                                                IN (mixer, 20 kohm source) --^
+         | bias_ref  |---------->| bias_mirror |------------------>|  core  |-------->| outputs |--> BP
+         | beta mult.|<-ENI,ENB--| EN buffer,  |-------ENB-------->| M1  M2 |         | cascoded|--> LP
+         +-----------+           | parks       |                   +--------+         +---------+
+EN ----------------------------->|             |                            ^
+                                 +-------------+    IN (mixer, 20 kohm source)
 ```
 
 The mixer's current enters node B (IN) of a loop of two nfets. M1 is common source from node A
@@ -61,38 +62,40 @@ where EN at VDD puts it (row `enable_level`, 0 mV).
 
 The corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, -40 C) and fast (ff, low R and
 C, 1.98 V, 85 C). Every figure below except the noise rows comes from one sign-off run, `signoff
-run signoff/viobiq.toml` in the last clean-clone CI run, with the filter block (the core and the
-outputs) simulated from its extracted layout (Magic, capacitance only) and the two bias leaves
-from their schematics with junction areas and wire-load estimates. Because two leaves stay
-schematic, signoff's own table labels each row "on the schematic". Model figures come from the
-`model` bench of the same run. Min and max are taken over the three corners, and over -40, 27 and
-85 C at each corner where the row says so.
+run signoff/viobiq.toml` in the last clean-clone CI run, with every leaf (the reference, the bias
+mirror and the filter block) simulated from its extracted layout (Magic, capacitance only) and
+the top level's wire-load estimates between them, and the kit's EN buffer extracted from the
+kit's own layout. Model figures
+come from the `model` bench of the same run. Min and max are taken over the three corners, and
+over -40, 27 and 85 C at each corner where the row says so.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| BP centre frequency | tt | | 149.8 | | MHz | extracted |
-| BP centre frequency | corners at -40, 27 and 85 C | 129.6 | 149.8 | 175.9 | MHz | extracted |
-| BP centre frequency | tt, 30 mismatch samples | 146.2 | | 153.4 | MHz | extracted |
-| Centre-frequency sigma over mean | tt, 30 samples | | 1.12 | | % | extracted |
-| Q | corners at -40, 27 and 85 C | 1.003 | 1.015 | 1.022 | | extracted |
-| Q | tt, 30 mismatch samples | 0.962 | | 1.060 | | extracted |
-| Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.26 | 2.29 | 2.36 | dB | extracted |
-| Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.4 | -17.3 | dB | extracted |
-| THD at BP | 5 uA peak at f0 | -47.9 | -44.3 | -40.0 | dBc | extracted |
-| Wake-up to within 1 dB | 2 uA peak at f0 | 256 | 314 | 405 | ns | extracted |
-| Supply power, loads included | tt, no signal | | 730 | | uW | extracted |
-| Power-down current, with the mixer source | fast | | 0.014 | | uA | extracted |
-| Supply ripple at f0, as input current | | 0.143 | 0.161 | 0.180 | uA/mV | extracted |
-| Reference current after a 10 us ramp | | 6.99 | 9.98 | 14.1 | uA | schematic |
-| IN quiescent level | | 0.254 | 0.349 | 0.453 | V | extracted |
-| BP quiescent current | | 105 | 153 | 219 | uA | extracted |
-| LP quiescent current | | 101 | 147 | 211 | uA | extracted |
+| BP centre frequency | tt | | 148.9 | | MHz | extracted |
+| BP centre frequency | corners at -40, 27 and 85 C | 129.6 | 148.9 | 174.7 | MHz | extracted |
+| BP centre frequency | tt, 30 mismatch samples | 145.9 | | 152.0 | MHz | extracted |
+| Centre-frequency sigma over mean | tt, 30 samples | | 0.98 | | % | extracted |
+| Q | corners at -40, 27 and 85 C | 0.997 | 1.013 | 1.021 | | extracted |
+| Q | tt, 30 mismatch samples | 0.986 | | 1.053 | | extracted |
+| Gain error, BP at f0 and LP at f0/8 | transient, 1 uA peak | 2.30 | 2.36 | 2.45 | dB | extracted |
+| Highest response from 5 f0 to 20 f0 | against the peak | -17.5 | -17.3 | -17.3 | dB | extracted |
+| THD at BP | 5 uA peak at f0 | -48.3 | -44.4 | -40.1 | dBc | extracted |
+| Wake-up to within 1 dB | 2 uA peak at f0 | 203 | 242 | 334 | ns | extracted |
+| Wake-up to within 1 dB | every crossing, `make crossings` | 180 | | 340 | ns | extracted |
+| Supply power, loads included | tt, no signal | | 737 | | uW | extracted |
+| Power-down current, with the mixer source | fast | | 0.067 | | uA | extracted |
+| Supply ripple at f0, as input current | | 0.162 | 0.183 | 0.206 | uA/mV | extracted |
+| Reference current after a 10 us ramp | | 7.01 | 9.97 | 14.0 | uA | extracted |
+| EN trip point, over VDD | | 0.456 | 0.463 | 0.463 | | extracted |
+| IN quiescent level | | 0.258 | 0.356 | 0.466 | V | extracted |
+| BP quiescent current | | 104 | 153 | 220 | uA | extracted |
+| LP quiescent current | | 100 | 147 | 211 | uA | extracted |
 | Input-referred noise density at f0 | .noise estimate | 18.8 | 22.8 | 26.8 | pA/rtHz | extracted |
 | BP output noise, f0/1.6 to 1.6 f0 | .noise estimate | 170 | 215 | 264 | nA rms | extracted |
 | In-band signal-to-noise ratio | 5 uA peak at f0 | 21.1 | 23.1 | 25.3 | dB | extracted |
-| Model f0 against the circuit | | 1.78 | 1.81 | 1.92 | % | model |
-| Model Q against the circuit | | 4.2 | 4.7 | 5.1 | % | model |
-| Model enable time constant | | 132 | 135 | 141 | ns | model |
+| Model f0 against the circuit | | 1.85 | 1.86 | 1.88 | % | model |
+| Model Q against the circuit | | 4.2 | 4.7 | 5.2 | % | model |
+| Model enable time constant | | 105 | 135 | 158 | ns | model |
 
 The quiescent levels and currents are the operating point of the model bench's whole-circuit run.
 The noise rows come from `make noise`, an estimate from ngspice `.noise` of the whole circuit,
@@ -134,11 +137,13 @@ ripple equals at BP, from 1 MHz to 1 GHz at the three corners. It is 0.13 to 0.1
 rises to 0.32 to 0.36 uA/mV at the upper edge of the band, 1.6 f0. Below the band the BP gain
 falls, so a ripple there reads as a larger input current.
 
-![Layout of the filter block](layout.png)
+![Layout of the drawn blocks](layout.png)
 
-`doc/layout.png` (written by `make layout-png`) shows the filter block, 3661 um2. `doc/rc.md`
-(written by `make rc`) gives its wiring resistance: the drawn wiring alone takes f0 1.3% lower,
-and Magic's whole resistance network 4.9% (tt), which is open against the layout's 1% budget.
+`doc/layout.png` (written by `make layout-png`) shows, from left to right, the reference (5504
+um2), the bias mirror (2502 um2) and the filter block (3650 um2), with the areas from their
+sign-off runs. `doc/rc.md` (written by `make rc`) gives their wiring resistance: the drawn wiring
+alone takes f0 1.3% lower, and Magic's whole resistance network 4.9% (tt), which is open against
+the layout's 1% budget.
 
 ## Model
 
