@@ -253,7 +253,7 @@ crossings before they were drawn. No limit was eased.
      - EN drove the parking pfets directly, so EN from a 1.62 V buffer with VDD at 1.98 V left the
        reference 10% low and VC2 153 mV low.
      - weakens the interface
-     - EN passes through two inverters on VDD inside the bias mirror. The first has a strong nfet
-       and a weak pfet, so any high from 0.7 VDD up serves, and the second gives the reference
-       and the VPB park a gate at VDD.
-     - ``enable_level`` (EN from buffers on 1.62 V and on 0.7 VDD)
+     - EN passes through two inverters on VDD inside the bias mirror. The first trips near 0.46
+       VDD, so any high from 0.7 VDD up and any low under 0.3 VDD serve, and the second gives the
+       reference and the VPB park a gate at VDD.
+     - ``enable_level`` (EN from buffers on 1.62 V and on 0.7 VDD), ``enable_threshold``

@@ -126,7 +126,7 @@ class Unit:
 
 
 def schematic_units(subckts, cell):
-    """The devices of a cell's schematic, flattened through its own levels."""
+    """The transistors of a cell's schematic, flattened through its own levels."""
     units = []
 
     def walk(name, prefix, outer):
@@ -140,6 +140,8 @@ def schematic_units(subckts, cell):
                 walk(device.model, f"{prefix}{device.name}/",
                      lambda node, mapping=mapping, path=f"{prefix}{device.name}/":
                      mapping.get(node, path + node))
+                continue
+            if not re.search(r"[np]fet", device.model):
                 continue
             try:
                 fingers = int(float(device.params.get("nf", "1")))

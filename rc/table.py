@@ -81,6 +81,10 @@ def corner_drops(runs, config, cells, corner, view="rc"):
         netlist = read_subckt(runs / view / f"{cell}.spice", cell)
         units = drops.schematic_units(read_subckts(ROOT / cell_setting(config, cell, "schematic")),
                                       cell)
+        # The bias blocks hold no loop, so their lines are judged by level instead. The
+        # reference's VBP diode shares the name MBP with the BP copy.
+        if not {"M1", "M2"} <= {unit.group for unit in units}:
+            continue
         for placement in drops.placements(subckts, top, cell.lower()):
             found += drops.block_drops(netlist, placement, units, voltages)
     missing = [group for group in drops.GROUPS if not any(drop.group == group for drop in found)]

@@ -134,15 +134,17 @@ filter. Each of the two has its own configuration (`signoff/bias_ref.toml` and
 the block: the reference current against its design value after a 1 us supply ramp, and VC2's
 level.
 
-`make rc` extracts the block with Magic's resistance network and simulates it against sign-off's
-capacitance-only extraction (`doc/rc.md`, generated). Magic's resistance netlist counts every
-coupling between labelled nets twice, so the flow puts the plain extraction's capacitors on it.
-With resistance, f0 at tt falls 4.9%, Q 5.1% and BP's gain 0.41 dB, against the plan's 1% and
-0.2 dB, and the largest DC drop is 5.5 mV against 2 mV. The drawn wiring alone takes f0 1.3% and
-Q 1.1% lower and BP's gain 0.13 dB, with no drop above 1.8 mV. The rest sits
-in the resistors that Magic puts at device terminals (the diffusion contacts, which the models'
-fitted series resistance probably holds already, and each gate's poly lumped at one node). The
-bounds stay open on `signoff/pending` after three recorded attempts (`doc/failures.md`).
+`make rc` extracts the three drawn blocks with Magic's resistance network and simulates them
+against sign-off's capacitance-only extraction (`doc/rc.md`, generated). Magic's resistance
+netlist counts every coupling between labelled nets twice, so the flow puts the plain
+extraction's capacitors on it. With resistance, f0 at tt falls 4.3%, Q 4.7% and BP's gain 0.40
+dB, against the plan's 1% and 0.2 dB, the largest DC drop in the filter block is 5.5 mV against 2
+mV, and VC2 and VG2 rise 3.4 and 2.8 mV against 2 mV. The drawn wiring alone takes f0 1.2% and Q
+1.0% lower and BP's gain 0.13 dB, with no drop above 1.8 mV and no line moving more than 0.63 mV.
+The rest sits in the resistors that Magic puts at device terminals (the diffusion contacts, which
+the models' fitted series resistance probably holds already, and each gate's poly lumped at one
+node). The bounds stay open on `signoff/pending`, those of the filter block after three recorded
+attempts (`doc/failures.md`).
 
 ## Model
 
@@ -181,8 +183,8 @@ the pending list, `signoff/pending`, which also names every part of the specific
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 17 min 17 s, with a `make rc` run
-sharing the same cores.
+full run, on a clean clone with an empty HOME on 8 cores, took 16 min 31 s, with a `make rc` run
+sharing the cores for part of it.
 
 ## Repository
 

@@ -101,7 +101,7 @@ The quiescent levels and currents are the operating point of the model bench's w
 The noise rows come from `make noise`, an estimate from ngspice `.noise` of the whole circuit,
 because ngspice's devices are silent in a transient. That run, like the curves of `make
 model-records` and `make psrr` below, was made on the earlier circuit, whose core and outputs
-were drawn as two blocks and sized for 146 MHz, and has not been run again on the filter block. The 20 kohm source alone gives 0.80 to
+were drawn as two blocks and sized for 146 MHz, and has not been run again on the present circuit. The 20 kohm source alone gives 0.80 to
 0.99 pA/rtHz, so the filter's own devices set the noise, M2 first.
 
 ## Main curves
@@ -109,7 +109,7 @@ were drawn as two blocks and sized for 146 MHz, and has not been run again on th
 ![AC responses and wake-up at the three corners](response.png)
 
 `doc/response.png` (written by `make plots` from the sign-off run) gives the BP and LP responses
-and the wake-up envelopes at tt, slow and fast, on the extracted filter block.
+and the wake-up envelopes at tt, slow and fast, with every leaf extracted.
 
 ![THD against input amplitude](thd_amplitude.png)
 
@@ -142,8 +142,9 @@ falls, so a ripple there reads as a larger input current.
 `doc/layout.png` (written by `make layout-png`) shows, from left to right, the reference (5504
 um2), the bias mirror (2502 um2) and the filter block (3650 um2), with the areas from their
 sign-off runs. `doc/rc.md` (written by `make rc`) gives their wiring resistance: the drawn wiring
-alone takes f0 1.3% lower, and Magic's whole resistance network 4.9% (tt), which is open against
-the layout's 1% budget.
+alone takes f0 1.2% lower and moves no bias line more than 0.63 mV, and Magic's whole resistance
+network takes f0 4.3% lower (tt) and VC2 3.4 mV higher, which stay open against the layout's 1%
+and 2 mV budgets.
 
 ## Model
 

@@ -22,7 +22,8 @@ keep, unless an entry says otherwise. The Benches section's figures come from `s
 | The BP copy and its cascode 18 and 8 mV over their VDSsat at ss with low R and C, 1.62 V and 85 C, where the `supply` bench gives 0.256 uA per mV, the highest of the crossings | The load holds BP at 0.74 V there, only 29 mV above V(B) plus the two VDSsat, and M2, which shares VC2, has only 38 mV of its own. The line sources MSC2 and MSG2 are in triode there, which lowers VC2 and V(B) and so leaves the BP copy more room, not less | Open. With the VBP diode twice as wide and every line source doubled, MSC2 and MSG2 came out of triode, but VC2 rose 39 mV, the cascode went 19 mV into triode and the ripple rose to 0.341 uA per mV. RC2 shortened by 5 um (VC2 10 mV lower) gave 0.238 uA per mV with the cascode 16 mV over its VDSsat, but left M2 29 mV over its own, under the 40 mV of the stack rows. Scratch copies of the netlists, the margins on the schematic and the ripple on the extracted core and outputs. With the line sources saturated there (the entry below on MSC2), VC2 stands at its design level, the cascode is 33 mV into triode and the BP copy 6 mV over its VDSsat, and `make crossings` gives 0.390 uA per mV there, over the project row's 0.3. V(B) of 0.46 V, the BP copy's VDSsat of 0.24 V, the cascode's 0.06 V and the load's 0.88 V of VSG at 228 uA add up to 1.63 V there against the 1.62 V supply (`stack` deck of that run with the outputs' probes added, in a scratch folder), so the cascode's room can only come from a line whose level rises less with temperature than I x R, which the line structure does not give |
 | Wake-up of 455 ns at ss with high R and C, 1.62 V and 85 C (`signoff sim crossings/crossings.toml wake`, the bias leaves on their schematics), against 400 ns in the documents | The VC2 line's 5 uA charged seven decoupling units and the M2C and BP cascode gates, about 1.3 pF, to 1.38 V, and its 120 kohm line resistor then set a 150 ns tail. VC2 came within 10 mV of its level 970 ns after EN | The VC2 line carries 10 uA with its replica twice as wide, its resistor half as long and three decoupling units. The same bench gives 326 ns there, and VC2 settles in 545 ns. Widening the line sources for their room (below) added 2 to 20 ns, the most at 16 times the old width per current |
 | MSC2 130 mV and MSG2 65 mV under their VDSsat at ss with low R and C, 1.62 V and 85 C, and MSC2 40 mV under at ss with high R there (`stack` bench with the sources' own probes) | VC2 sits one M2C VGS above X2, 1.49 V there at its design current, and the pfet sources at 1.25 uA/um and L = 2 um had 0.27 V of VDSsat when hot | The VBP diode and every source 4, 8 and 16 times as wide per current at L = 1 or 2 um left MSC2 at -32, -10 and +10 mV. At L = 0.7 um and a twelfth of the old current per square (VDSsat 0.12 V) it stood at -2 mV with the old line resistors. The sizing code then holds each line 0.135 V below VDD at that crossing while it places the resistors, which gives MSC2 28 mV and MSG2 88 mV there, with every stack row held (M2 44.5 mV, the least). A headroom of 0.145 V gave the sources 39 mV but M2 39.9 mV, under its 40 mV row |
-| EN from a 1.62 V buffer with VDD at 1.98 V left the reference 10% low and VC2 153 mV low, and EN from a buffer on 0.7 VDD left VC2 970 mV low (`enable` bench at fast with EN on the old gates) | The reference's parking pfets and the VPB park took EN straight on their gates, so a high under VDD left them partly on | Two inverters on VDD in the bias mirror: the first with a 2 um nfet and a 0.42/1 um pfet trips well under VDD/2, and the second drives the reference's EN pin and the VPB park. The `enable` bench now gives 0 mV of change in every line at tt, slow and fast |
+| EN from a 1.62 V buffer with VDD at 1.98 V left the reference 10% low and VC2 153 mV low, and EN from a buffer on 0.7 VDD left VC2 970 mV low (`enable` bench at fast with EN on the old gates) | The reference's parking pfets and the VPB park took EN straight on their gates, so a high under VDD left them partly on | Two inverters on VDD in the bias mirror, the second driving the reference's EN pin and the VPB park. The `enable` bench gives 0 mV of change in every line at tt, slow and fast |
+| The first EN inverter, a 2 um nfet against a 0.42/1 um pfet, tripped at 0.30 to 0.38 VDD over tt, ss, ff, sf and fs at -40 to 85 C (a DC sweep of the two inverters alone), so a low at 0.3 VDD could enable the filter at ff and 85 C | The inverter was skewed for highs from lower supplies, which a trip point near VDD/2 serves as well | Both devices 1/0.15 um, which trip at 0.39 to 0.56 VDD in the same sweep and at 0.456 to 0.463 VDD in the `enable` bench (row `enable_threshold`, 0.35 to 0.65) |
 
 ## Sizing code
 
@@ -120,6 +121,7 @@ from `signoff run signoff/filter.toml --only lvs,drc`, `signoff sim signoff/viob
 | f0 4.9% lower, Q 5.1% lower, BP 0.41 dB lower and DC drops up to 5.5 mV with resistance after three attempts | In the resistance netlist with the resistors at device terminals shorted, the wiring alone takes f0 1.3% and Q 1.1% lower and its largest drop is 1.8 mV. The rest sits in the resistors that Magic puts at device terminals: the diffusion contacts (52 ohm at each M1 unit's source), which the models' fitted `rdsw` probably holds already, and the gate poly lumped at one node | Open, on `signoff/pending` with the best figures. `doc/rc.md` gives the wiring view beside the whole network |
 | VC1 moved 2.5 mV with resistance in the first drawing of the bias mirror, against the 2 mV bound (Magic's resistance extraction of that block alone, in a scratch folder) | Magic's resistance extraction put 100 ohm or more into MSC1's outer source columns | VDD takes the inner columns of every source with an even number of fingers, which leaves each line within 0.8 mV in the same extraction |
 | With the start-up device's drain left off PG, the `startup` bench failed to simulate instead of reading a dead reference (`signoff sim signoff/viobiq.toml startup` on a patched copy) | The bench reads MSTART's current from a copy on its three nets, and the extracted netlist named SU and SS only through LVS, so with LVS failing the copy's gate and source hung on nets of no name | `layout/bias_ref.tcl` labels PG, SU and SS. The patched copy then gives a reference current of 2e-6 uA, and the fault `tests/faults/startup_open.patch` is caught by `bias_startup` |
+| `make rc` stopped at its table with "XRS1: no plain w, l and nf" once the bias blocks were drawn | The drop search walked every device of each drawn block, resistors too, and the reference's VBP diode MBP shares its name with the BP copy | The search takes transistors only and only the block that holds the loop; the bias blocks are judged by their lines' levels at the top level |
 
 ## Model
 
