@@ -9,8 +9,9 @@ definitions. Rows 17 to 23 come from a review of the first circuit (its netlists
 at the corners and crossings, waveforms, and AC runs from the supply and for noise, all on the
 schematic), and rows 24 to 28 from an independent reading of the plan revised after it. Rows 29
 to 31 come from a review of the drawn circuit, whose core and outputs were extracted again with
-resistance, and rows 32 to 34 from a review of the reference and the bias mirror at the hot
-crossings before they were drawn. No limit was eased.
+resistance, rows 32 to 34 from a review of the reference and the bias mirror at the hot
+crossings before they were drawn, and rows 35 to 39 from runs of the Verilog-A model against the
+extracted circuit in cases that its bench never fitted. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +258,42 @@ crossings before they were drawn. No limit was eased.
        VDD, so any high from 0.7 VDD up and any low under 0.3 VDD serve, and the second gives the
        reference and the VPB park a gate at VDD.
      - ``enable_level`` (EN from buffers on 1.62 V and on 0.7 VDD), ``enable_threshold``
+   * - 35
+     - The model's LP distortion was 28 dB too low (-80.7 against -53.1 dBc at 20 uA and f0/8),
+       because M1 and the LP copy were linear in it. At f0/8 the loop forces M1's current to
+       follow the input, so node A carries M1's curvature, and its slope reaches B through C1.
+     - weakens the model
+     - M1, the LP copy, M2 and the BP copy each follow their own drain law, fitted to a DC sweep
+       of the open loop (the other node held) at the same corner and stretched to the slope that
+       the AC bench reads at f0. The model's LP THD now lies within 0.6 dB of the circuit's.
+     - ``model_lp_thd`` (5 and 20 uA at f0/8)
+   * - 36
+     - The pair's second-order term was held positive (+12800 /A against -8860 /A read from the
+       pair's sweep) and its compression current, 60 uA, was fitted to the whole circuit's HD3,
+       while M2 cuts off at 30 uA. At 150 uA the model's BP minimum was 6.5 uA against 43.8.
+     - weakens the model
+     - M2's drain law keeps its sign and cuts off at M2's own current. The whole circuit's THD is
+       a comparison, not a fit. With static laws alone the model's BP THD was 3.4 dB low, because
+       the BP cascode's pole slows as its current falls; that pole now goes as the current to a
+       power read from the open loop driven by a sine on B at f0 (0.55 at tt).
+     - ``model_bp_thd`` (5 and 20 uA at f0); ``doc/thd_amplitude.csv`` to 150 uA
+   * - 37
+     - The model woke in 192 ns against the circuit's 315 ns (tt) and 399 ns (slow), with one lag
+       matched at 10% of BP's current and no start delay.
+     - weakens the model
+     - The enable waits for the reference's start, read from the circuit's own EN step (77 ns at
+       tt), then follows one lag fitted to the circuit's wake-up to 1 dB in the same run.
+     - ``model_wake``
+   * - 38
+     - The model's BP phase was 15 degrees ahead at f0, and the bench compared magnitudes only.
+     - weakens the model
+     - Each copy carries its cascode's pole, read from its phase against its drive in the open
+       loop (258 ps for BP, 71 ps for LP at tt). The bench compares BP and LP in magnitude and
+       phase from f0/10 to 3 f0.
+     - ``model_bp_phase``, ``model_lp_phase``, ``model_bp_band``, ``model_lp_band``
+   * - 39
+     - The two-tone record kept only the larger IM2 product, the sum, while the difference product
+       at 10 MHz falls in LP's passband (-70.7 dBc in the circuit against -86.0 in the model).
+     - weakens a record
+     - The record gives both IM2 products and both IM3 products, and LP's THD against amplitude.
+     - ``make model-records``, ``doc/twotone.csv``

@@ -18,7 +18,9 @@ from model import bench
 TONE_OFFSET = 5e6
 TONE_GRID = 1e6
 TONE_LEVELS_UA = [0.5, 1, 2, 5, 10, 20]
-THD_LEVELS_UA = [1, 2, 5, 10, 20, 40]
+THD_LEVELS_UA = [1, 2, 5, 10, 20, 40, 80, 150]
+TONE_TRANSISTOR_LEVELS_UA = [5, 20]
+# LP is recorded in its own passband
 TRANSISTOR_CORNERS = ("tt", "slow")
 COMMAND = "make model-records"
 
@@ -48,7 +50,7 @@ def read_parameters(path):
             values[fields[0]] = float(fields[1])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number") from None
-    for name in ("gm1", "gs2", "c1", "c2", "ic", "a2", "level", "fdrive"):
+    for name in bench.MODEL_KEYS + ("level", "fdrive"):
         if name not in values:
             raise MeasureError(f"{path}: no {name}")
     return values
@@ -69,16 +71,18 @@ def intercept_ua(level_ua, relative, order):
 
 
 def model_deck(folder, parameters, source, analysis):
-    card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items()
-                    if key not in ("level", "fdrive"))
-    return (f"* viobiq model record\n.control\npre_osdi {bench.OSDI}\n.endc\n" + folder.includes()
-            + folder.supplies() + "nmodel VDD 0 EN IN BP LP viobiq_card\n"
-            + f".model viobiq_card viobiq {card}\n" + source
+    return bench.model_deck(folder, parameters, parameters["level"], source, analysis)
+
+
+def circuit_deck(folder, parameters, source, analysis):
+    top = bench.ROOT / "spice" / "viobiq.spice"
+    return ("* viobiq whole circuit, record point\n" + folder.includes(folder.netlist, top)
+            + folder.supplies() + "xdut VDD 0 EN IN BP LP viobiq\n" + source
             + f"rsource IN VQ 20k\nvq VQ 0 {parameters['level']:.6g}\n" + bench.LOADS
             + bench.CONTROL_START + analysis + ".endc\n.end\n")
 
 
-def two_tone(folder, parameters, level_ua, name):
+def two_tone(folder, parameters, level_ua, name, transistors=False):
     centre = round(parameters["fdrive"] / TONE_GRID) * TONE_GRID
     low, high = centre - TONE_OFFSET, centre + TONE_OFFSET
     settle, window = 300e-9, 1 / TONE_GRID
@@ -87,7 +91,8 @@ def two_tone(folder, parameters, level_ua, name):
               f"iin2 0 IN sin(0 {level_ua}u {high:.6g})\n")
     analysis = (f"tran {step:.4g} {settle + window:.4g} 0 {step:.4g}\n"
                 f"let ibp = i(vsensebp)\nwrdata {name}.txt ibp\n")
-    folder.simulate(name, model_deck(folder, parameters, source, analysis))
+    deck = circuit_deck if transistors else model_deck
+    folder.simulate(name, deck(folder, parameters, source, analysis))
     wave = read_table(folder.folder / f"{name}.txt", ["time", "ibp"])
     start, stop = settle, settle + window
     line = {label: line_amplitude(wave["time"], wave["ibp"], frequency, start, stop)
@@ -98,29 +103,26 @@ def two_tone(folder, parameters, level_ua, name):
     im2 = max(line["im2_diff"], line["im2_sum"]) / fundamental
     im3 = max(line["im3_low"], line["im3_high"]) / fundamental
     return {"low_mhz": low / 1e6, "high_mhz": high / 1e6,
-            "im2_dbc": 20 * np.log10(im2), "im3_dbc": 20 * np.log10(im3),
+            "im2_diff_dbc": 20 * np.log10(line["im2_diff"] / fundamental),
+            "im2_sum_dbc": 20 * np.log10(line["im2_sum"] / fundamental),
+            "im3_low_dbc": 20 * np.log10(line["im3_low"] / fundamental),
+            "im3_high_dbc": 20 * np.log10(line["im3_high"] / fundamental),
             "iip2_ua": intercept_ua(level_ua, im2, 2), "iip3_ua": intercept_ua(level_ua, im3, 3)}
 
 
-def thd_point(folder, parameters, level_ua, name, transistors):
-    frequency = parameters["fdrive"]
-    periods = bench.THD_PERIODS
+def thd_point(folder, parameters, output, level_ua, name, transistors):
+    """THD of BP at f0 or of LP at f0/8, from the model or from the extracted circuit."""
+    frequency = parameters["fdrive"] / (bench.LP_DIVIDER if output == "lp" else 1)
+    periods = bench.LP_PERIODS if output == "lp" else bench.THD_PERIODS
     step = 1 / (frequency * 200)
     source = f"iin 0 IN dc 0 sin(0 {level_ua}u {frequency:.6g})\n"
     analysis = (f"tran {step:.4g} {100e-9 + periods / frequency:.4g} 0 {step:.4g}\n"
-                f"let ibp = i(vsensebp)\nwrdata {name}.txt ibp\n")
-    if transistors:
-        top = bench.ROOT / "spice" / "viobiq.spice"
-        text = ("* viobiq whole circuit, THD point\n" + folder.includes(folder.netlist, top)
-                + folder.supplies() + "xdut VDD 0 EN IN BP LP viobiq\n" + source
-                + f"rsource IN VQ 20k\nvq VQ 0 {parameters['level']:.6g}\n" + bench.LOADS
-                + bench.CONTROL_START + analysis + ".endc\n.end\n")
-    else:
-        text = model_deck(folder, parameters, source, analysis)
-    folder.simulate(name, text)
-    wave = read_table(folder.folder / f"{name}.txt", ["time", "ibp"])
+                f"let out = i(vsense{output})\nwrdata {name}.txt out\n")
+    deck = circuit_deck if transistors else model_deck
+    folder.simulate(name, deck(folder, parameters, source, analysis))
+    wave = read_table(folder.folder / f"{name}.txt", ["time", "out"])
     start = wave["time"][-1] - periods / frequency
-    return tone.thd_dbc(wave["time"], wave["ibp"], frequency, start, periods)
+    return tone.thd_dbc(wave["time"], wave["out"], frequency, start, periods)
 
 
 def attempt(function, *args):
@@ -163,28 +165,36 @@ def main(argv=None):
         except MeasureError as error:
             print(f"{corner}: {error}", file=sys.stderr)
             return 1
-        for level in TONE_LEVELS_UA:
-            result, status = attempt(two_tone, folder, parameters, level, f"tone_{level:g}")
-            tones.append({"corner": corner, "level_ua": level, "status": status,
+        points = [(level, "model") for level in TONE_LEVELS_UA]
+        if corner in TRANSISTOR_CORNERS:
+            points += [(level, "extracted") for level in TONE_TRANSISTOR_LEVELS_UA]
+        for level, source in points:
+            result, status = attempt(two_tone, folder, parameters, level,
+                                     f"tone_{source}_{level:g}", source == "extracted")
+            tones.append({"corner": corner, "level_ua": level, "source": source, "status": status,
                           **{key: f"{value:.4g}" for key, value in (result or {}).items()}})
-            print(corner, level, status, result)
-        for level in THD_LEVELS_UA:
-            for source in ("model", "extracted") if corner in TRANSISTOR_CORNERS else ("model",):
-                result, status = attempt(thd_point, folder, parameters, level,
-                                         f"thd_{source}_{level:g}", source == "extracted")
-                thds.append({"corner": corner, "level_ua": level, "source": source,
-                             "status": status, "thd_dbc": "" if result is None else f"{result:.2f}"})
-                print(corner, level, source, status, result)
+            print(corner, level, source, status, result)
+        for output in ("bp", "lp"):
+            for level in THD_LEVELS_UA:
+                for source in ("model", "extracted") if corner in TRANSISTOR_CORNERS else ("model",):
+                    result, status = attempt(thd_point, folder, parameters, output, level,
+                                             f"thd_{output}_{source}_{level:g}",
+                                             source == "extracted")
+                    thds.append({"corner": corner, "output": output, "level_ua": level,
+                                 "source": source, "status": status,
+                                 "thd_dbc": "" if result is None else f"{result:.2f}"})
+                    print(corner, output, level, source, status, result)
 
     args.out.mkdir(parents=True, exist_ok=True)
     note = (f"written by `{COMMAND}` (python3 -m model.records), model parameters from each "
             "corner's model bench run")
     write_csv(args.out / "twotone.csv", note + "; tones at f0 - 5 MHz and f0 + 5 MHz, level per tone",
-              ["corner", "level_ua", "status", "low_mhz", "high_mhz", "im2_dbc", "im3_dbc",
-               "iip2_ua", "iip3_ua"], tones)
+              ["corner", "level_ua", "source", "status", "low_mhz", "high_mhz", "im2_diff_dbc",
+               "im2_sum_dbc", "im3_low_dbc", "im3_high_dbc", "iip2_ua", "iip3_ua"], tones)
     write_csv(args.out / "thd_amplitude.csv",
-              note + "; extracted points from the whole circuit with core and outputs extracted",
-              ["corner", "level_ua", "source", "status", "thd_dbc"], thds)
+              note + "; BP at f0 and LP at f0/8; extracted points from the whole circuit with "
+              "every block extracted",
+              ["corner", "output", "level_ua", "source", "status", "thd_dbc"], thds)
     plot(args.out, tones, thds)
     return 0
 
@@ -198,28 +208,39 @@ def plot(out, tones, thds):
     axes = [axis for _, axis in figures]
     colours = {"tt": "C0", "slow": "C1", "fast": "C2"}
     for corner, colour in colours.items():
-        rows = [row for row in tones if row["corner"] == corner and row["status"] == "ok"]
+        rows = [row for row in tones if row["corner"] == corner and row["status"] == "ok"
+                and row["source"] == "model"]
         if rows:
             levels = [row["level_ua"] for row in rows]
-            axes[0].semilogx(levels, [float(row["im2_dbc"]) for row in rows], "o-", color=colour,
-                             label=f"IM2 {corner}")
-            axes[0].semilogx(levels, [float(row["im3_dbc"]) for row in rows], "s--", color=colour,
-                             label=f"IM3 {corner}")
-        for source, style in (("model", "-"), ("extracted", "o")):
-            rows = [row for row in thds if row["corner"] == corner and row["source"] == source
-                    and row["status"] == "ok"]
+            for key, style, label in (("im2_diff_dbc", "o-", "IM2 f2-f1"),
+                                      ("im2_sum_dbc", "o:", "IM2 f1+f2"),
+                                      ("im3_low_dbc", "s--", "IM3 2f1-f2")):
+                axes[0].semilogx(levels, [float(row[key]) for row in rows], style, color=colour,
+                                 label=f"{label} {corner}", markersize=3)
+        rows = [row for row in tones if row["corner"] == corner and row["status"] == "ok"
+                and row["source"] == "extracted"]
+        for key, marker in (("im2_diff_dbc", "x"), ("im2_sum_dbc", "+"), ("im3_low_dbc", "*")):
             if rows:
-                axes[1].semilogx([row["level_ua"] for row in rows],
-                                 [float(row["thd_dbc"]) for row in rows], style, color=colour,
-                                 label=f"{corner} {source}")
+                axes[0].semilogx([row["level_ua"] for row in rows], [float(row[key]) for row in rows],
+                                 marker, color=colour, markersize=7)
+        for output, marker in (("bp", "o"), ("lp", "^")):
+            for source in ("model", "extracted"):
+                rows = [row for row in thds if row["corner"] == corner and row["output"] == output
+                        and row["source"] == source and row["status"] == "ok"]
+                if rows:
+                    style = "-" if source == "model" else marker
+                    line = "--" if output == "lp" and source == "model" else style
+                    axes[1].semilogx([row["level_ua"] for row in rows],
+                                     [float(row["thd_dbc"]) for row in rows], line, color=colour,
+                                     label=f"{output.upper()} {corner} {source}", markersize=4)
     axes[0].set(xlabel="input per tone (uA peak)", ylabel="product against one tone (dBc)",
-                title="Two-tone at BP, model")
-    axes[1].set(xlabel="input (uA peak)", ylabel="THD at BP (dBc)",
-                title="THD against amplitude")
+                title="Two-tone at BP, model (lines) and extracted (marks)")
+    axes[1].set(xlabel="input (uA peak)", ylabel="THD (dBc)",
+                title="THD against amplitude, BP at f0 and LP at f0/8")
     axes[1].axhline(-35, color="grey", linewidth=0.8)
     for axis in axes:
         axis.grid(True, which="both", linewidth=0.3)
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=6)
     for (figure, _), name in zip(figures, ("twotone.png", "thd_amplitude.png")):
         figure.tight_layout()
         figure.savefig(out / name, dpi=90)

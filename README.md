@@ -54,8 +54,12 @@ the corner of the worst value.
 | EN level that enables, over VDD (project row) | 0.35 to 0.65 | 0.456 to 0.463 | slow |
 | f0 sigma over mean, 30 samples (stretch) | at most 2% | 0.98% | tt |
 | f0 spread across corners (stretch) | within 10% | 17.3%, missed | |
-| Model f0 against the transistors | at most 5% | 1.88% | fast |
+| Model f0 against the transistors | at most 5% | 0.46% | slow |
 | Model BP and LP copy ratios (project rows) | 4.6 to 5.4, 0.7 to 0.8 | 4.84 to 4.98, 0.762 to 0.769 | |
+| Model BP and LP phase at f0 (project rows) | at most 5 degrees | 0.58 degrees | fast |
+| Model BP and LP magnitude, f0/10 to 3 f0 (project rows) | at most 1 dB | 0.77 dB | slow, LP |
+| Model THD, BP at f0 and LP at f0/8, 5 and 20 uA (project rows) | within 3 dB | 0.77 dB | fast, BP |
+| Model wake-up (project row, its lag fitted) | within 15% | 0% | |
 
 The extracted wiring puts 31.3 fF on node A and 74.9 fF on node B at tt, both wholly inside the
 filter block, and the sizing code carries those loads, so the schematic alone runs higher in f0.
@@ -149,14 +153,17 @@ attempts (`doc/failures.md`).
 ## Model
 
 `model/viobiq.va` is the Verilog-A model, compiled by OpenVAF. The `model` bench
-(`model/bench.py`) reads its parameters from the circuit at each corner: gm1, gs2, gB, C1, C2 and
-the transcapacitances between A and B from an AC run with both nodes held at their own levels,
-the copies k and m from the output currents in that run, the compression current and the
-second-order term from a fit to the THD drive's harmonics, and the enable's time constant from
-BP's current after EN rises. Its f0 then comes from the model's own AC run, 1.8 to 1.9% above the
-circuit's at the three corners, and its Q is 4 to 5% low. The planted fault
-`tests/faults/cascode_lines.patch` swaps the cascode lines at the filter block and is caught
-through the model's LP copy ratio. `doc/datasheet.md` gives the model's figures and its records.
+(`model/bench.py`) reads its parameters from the circuit at each corner. An AC run with nodes A
+and B held at their own levels gives C1, C2, the transcapacitances between them, the loop's
+small-signal slopes at f0 and each copy's cascode pole. DC sweeps of the same open loop give each
+device's drain law (M1, the LP copy, M2 and the BP copy), B driven by a sine at f0 gives the BP
+cascode's dynamic distortion, sweeps of the pins give EN's trip and the outputs' knees, and the
+circuit's own EN step gives the reference's start delay and the lag that matches its wake-up.
+The bench then holds the model against the whole circuit at the same corner: f0 and Q, BP and LP
+in magnitude and phase from f0/10 to 3 f0, BP's THD at f0 and LP's at f0/8 at 5 and 20 uA, and
+the wake-up, each with its own row. The planted fault `tests/faults/cascode_lines.patch` swaps the
+cascode lines at the filter block and is caught through the model's LP copy ratio.
+`doc/datasheet.md` gives the model's figures and its records.
 
 `bias_ref.sch` is drawn by hand. Its parking switches and its 32 source-resistor strips are still
 joined by labels only, and some labels overlap symbol text.

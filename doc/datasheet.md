@@ -12,8 +12,8 @@ corner and crossing of the specification's ranges (339.6 ns at ss with high R an
 The electrical characteristics come from the sign-off run, `signoff run signoff/viobiq.toml` in
 the last clean-clone CI run, with every leaf simulated from its extracted layout. The figures at
 the crossings come from `make crossings`, the noise from `make noise`, the supply-rejection curve
-from `make psrr`, the model's long records from `make model-records` and the wiring resistance from
-`make rc`. Those make records run outside CI, and each names its own run below.
+from `make psrr`, the model's comparison table and long records from `make model-records` (the
+model bench at each corner, then the records) and the wiring resistance from `make rc`. Those make records run outside CI, and each names its own run below.
 
 ## Block diagram
 
@@ -93,14 +93,18 @@ over -40, 27 and 85 C at each corner where the row says so.
 | Input-referred noise density at f0 | .noise estimate | 18.8 | 22.8 | 26.8 | pA/rtHz | extracted |
 | BP output noise, f0/1.6 to 1.6 f0 | .noise estimate | 170 | 215 | 264 | nA rms | extracted |
 | In-band signal-to-noise ratio | 5 uA peak at f0 | 21.1 | 23.1 | 25.3 | dB | extracted |
-| Model f0 against the circuit | | 1.85 | 1.86 | 1.88 | % | model |
-| Model Q against the circuit | | 4.2 | 4.7 | 5.2 | % | model |
-| Model enable time constant | | 105 | 135 | 158 | ns | model |
+| Model f0 against the circuit | | 0.05 | 0.24 | 0.46 | % | model |
+| Model Q against the circuit | | 0.30 | 0.51 | 0.56 | % | model |
+| Model BP, LP phase at f0 against the circuit | | | 0.49, 0.50 | 0.58, 0.52 | degrees | model |
+| Model BP, LP magnitude, f0/10 to 3 f0 | largest error | | 0.30, 0.54 | 0.45, 0.77 | dB | model |
+| Model BP THD at f0 against the circuit | 5 and 20 uA peak | | 0.45 | 0.77 | dB | model |
+| Model LP THD at f0/8 against the circuit | 5 and 20 uA peak | | 0.26 | 0.62 | dB | model |
+| Model reference start delay | from EN's edge | 63 | 77 | 100 | ns | model |
+| Model enable lag, fitted to the wake-up | | 93 | 112 | 152 | ns | model |
 
 The quiescent levels and currents are the operating point of the model bench's whole-circuit run.
 The noise rows come from `make noise`, an estimate from ngspice `.noise` of the whole circuit,
-because ngspice's devices are silent in a transient. That run, like the curves of `make
-model-records` and `make psrr` below, was made on the earlier circuit, whose core and outputs
+because ngspice's devices are silent in a transient. That run, like the curve of `make psrr` below, was made on the earlier circuit, whose core and outputs
 were drawn as two blocks and sized for 146 MHz, and has not been run again on the present circuit. The 20 kohm source alone gives 0.80 to
 0.99 pA/rtHz, so the filter's own devices set the noise, M2 first.
 
@@ -114,16 +118,23 @@ and the wake-up envelopes at tt, slow and fast, with every leaf extracted.
 ![THD against input amplitude](thd_amplitude.png)
 
 `doc/thd_amplitude.png` and `doc/thd_amplitude.csv` (written by `make model-records`) give THD
-against the input amplitude from 1 to 40 uA peak on the model at the three corners, with points
-of the whole circuit with the earlier core and outputs extracted at tt and slow. The model and the
-circuit agree within 0.2 dB up to 20 uA, and within 0.6 dB at 40 uA at slow. THD rises 6 dB for
-each doubling of the input, because the distortion is second order.
+against the input amplitude from 1 to 150 uA peak, BP at f0 and LP at f0/8, on the model at the
+three corners, with points of the whole circuit with every block extracted at tt and slow. BP's
+THD rises 6 dB for each doubling of the input, because its distortion is second order, and
+reaches the -35 dBc limit near 15 uA at tt. The model lies 0.4 to 0.6 dB under the circuit's BP
+up to 150 uA at tt (-14.5 against -13.9 dBc there) and within 1 dB at slow, and within 0.3 dB of
+the circuit's LP up to 150 uA.
 
 ![Two-tone intermodulation](twotone.png)
 
-`doc/twotone.png` and `doc/twotone.csv` (same target) give the second- and third-order
-products of two tones at f0 - 5 MHz and f0 + 5 MHz on the model. The input intercepts per tone are
-404 uA (IIP2) and 358 uA (IIP3) at tt, 245 and 218 uA at slow, and 615 and 560 uA at fast.
+`doc/twotone.png` and `doc/twotone.csv` (same target) give the second-order products (at f2 - f1
+and at f1 + f2) and the third-order products of two tones at f0 - 5 MHz and f0 + 5 MHz, at BP, on
+the model at the three corners, with extracted points at 5 and 20 uA per tone at tt and slow. The
+sum product and the third-order products agree with the circuit within 0.7 dB and 1.5 dB. The
+difference product at 10 MHz is the model's weakest figure: at 5 uA per tone the model gives
+-64.0 dBc against the circuit's -68.7 dBc at tt, and -65.2 against -62.8 dBc at slow. The input
+intercepts per tone from the larger products are 438 uA (IIP2) and 391 uA (IIP3) on the model at
+tt, against 416 and 372 uA on the circuit.
 
 ![Input-referred noise](noise.png)
 
@@ -149,23 +160,51 @@ and 2 mV budgets.
 ## Model
 
 `model/viobiq.va` is an OpenVAF Verilog-A model with the top level's ports. It holds nodes A and B
-with gm1, gs2, gB, C1, C2 and the two transcapacitances between them, the copies k and m, a tanh
-compression of the common-gate pair with a second-order term beside it, and an enable state that
-follows a smooth threshold of EN with one time constant and scales the loop and the supply
-current. The `model` bench reads every parameter at each corner from the circuit. The loop's
-figures come from an AC run with A and B held at their own levels, read at the f0 that they
-predict, the compression current and the second-order term are fitted to the THD drive's second
-and third harmonics at 5 uA, and the time constant comes from BP's quiescent current after EN
-rises. The bench then sets the model's own AC response against the whole circuit's at the same
-corner.
+with their capacitances and the two transcapacitances between them. Four drain laws carry the
+loop and the outputs: M1 and the LP copy against the swing of A, and M2 and the BP copy against
+the swing of B. Each law is a power law with a smooth onset and velocity saturation,
 
-The model holds two nodes, so it is good around the band only. Above about 3 f0 the circuit's BP
-response falls faster than the model's (the model reads 1.9 dB above the circuit at 450 MHz, 6.2 dB at 1 GHz and 28 dB at 10 GHz at tt),
-because of the cascodes' source nodes. Its enable is one time constant, matched where BP's
-quiescent current last enters 10% of its final value. The circuit itself waits about 180 ns after EN
-while the reference starts, then overshoots to 208 uA before settling at 153 uA (tt), and the model
-shows neither. These observations come from the model bench's own waveforms at tt in a CI run of
-the earlier circuit, whose core and outputs were drawn as two blocks.
+    I(v) = beta F^p / (1 + theta F),   F = w ln(1 + exp((v - v0) / w)),
+
+so each device cuts off at its own quiescent current and keeps the sign of its curvature. Each
+copy's current passes its cascode's pole, and the BP cascode's pole slows as its current falls,
+as the current to the power `bp_gamma`. The outputs sink the laws' currents with a knee near VSS
+and their own output conductance. The enable waits for the reference's start delay after EN
+crosses its trip point, then follows one lag, which scales the loop and the supply current.
+
+The `model` bench reads every parameter at each corner from the extracted circuit.
+
+| Parameters | Read from |
+|---|---|
+| C1, C2, transcapacitances, slopes at f0, B's remaining conductance | AC run of the loop with A and B held at their own levels, at the f0 that it predicts |
+| Drain laws | DC sweeps of the held loop, B over +/-0.3 V and A over +/-0.4 V, fitted with the weight near the operating point and stretched to the slopes at f0 |
+| Cascode poles | each copy's phase against its own drive in the AC run |
+| `bp_gamma` | BP's second harmonic with B driven by a 10 mV sine at f0 and A held |
+| A's DC conductance | the slope of A's current in its DC sweep |
+| EN trip and width, output knees and conductances, power-down leakage | DC sweeps of EN and of the two output pins |
+| Reference start delay | the circuit's EN step: the reference current at 90% of its final value |
+| Enable lag | fitted so that the model wakes to within 1 dB when the circuit does, in the same EN step |
+
+The bench then runs the model and holds it against the whole circuit at the same corner. The
+figures below come from `make model-records`, which runs the bench at tt, slow and fast with
+`signoff sim`, on the present circuit with every block extracted.
+
+| Comparison | tt | slow | fast |
+|---|---|---|---|
+| f0 error | 0.24% | 0.46% | 0.05% |
+| Q error | 0.51% | 0.56% | 0.30% |
+| BP magnitude, phase, f0/10 to 3 f0 | 0.30 dB, 2.1 degrees | 0.37 dB, 3.3 degrees | 0.45 dB, 2.0 degrees |
+| LP magnitude, phase, f0/10 to 3 f0 | 0.54 dB, 1.6 degrees | 0.77 dB, 1.7 degrees | 0.28 dB, 1.4 degrees |
+| BP THD at f0, 5 uA (circuit, model) | -44.4, -44.9 dBc | -40.1, -40.7 dBc | -48.3, -49.1 dBc |
+| LP THD at f0/8, 20 uA (circuit, model) | -52.0, -52.2 dBc | -47.7, -47.7 dBc | -55.3, -56.0 dBc |
+| Wake-up to 1 dB (circuit and fitted model) | 242 ns | 319 ns | 197 ns |
+
+The wake-up in this table comes from the model bench's own EN step, whose settled amplitude is
+taken from the run's last cycles; the `wake` bench compares against a copy enabled throughout and
+reads 334 ns at slow. Because the lag is fitted, the wake-up row shows only that the fit lands.
+The model's THD is not fitted: the drain laws come from DC sweeps, and the circuit's THD is a
+comparison. The model holds two nodes, so it is good around the band only, and above about 3 f0
+the circuit's BP falls faster than the model's.
 
 ## Application notes
 

@@ -126,13 +126,21 @@ from `signoff run signoff/filter.toml --only lvs,drc`, `signoff sim signoff/viob
 ## Model
 
 Figures in this section come from the `model` bench, run by `signoff sim signoff/viobiq.toml
-model` on the extracted core and outputs, and by the same bench's script on netlists patched by
-hand in a scratch folder at fast.
+model` on the extracted blocks, by the same bench's script on netlists patched by hand in a
+scratch folder at fast, and by the bench's script run at tt in a scratch folder while the device
+laws were built.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The model's Q read 0.85 against the circuit's 1.01 at tt (15.6% low), with f0 within 2.2% | The open-loop bench shows -60 fF and +34 fF of transcapacitance between A and B (the Cgd paths of M1 and M2C), which add 7.4 degrees of phase lag to the loop at f0 | The model carries both transcapacitances, read at f0 like C1 and C2. Q is now 4.3 to 5.4% low and f0 2.0 to 2.1% high |
 | None of three circuit slips moved the model's f0 error beyond 2.4%: the core's VC1 and VC2 swapped at the top level, the outputs' VG2 and VC2 swapped, and VC2's decoupling devices with their gates on VSS | The model takes every loop figure from the circuit at the same corner, so it follows any change of the loop that stays a two-node resonance | The planted fault swaps the core's cascode lines, which moves the LP copy ratio that the model reads from 0.767 to 0.544. It is caught by the project row `model_lp_copy` (0.7 to 0.8) |
+| The model's LP THD at f0/8 was 28 dB under the circuit's (-80.7 against -53.1 dBc at 20 uA, tt), its pair's second-order term was +12800 /A against the pair's own -8860 /A, and at 150 uA its BP minimum was 6.5 uA against 43.8 | M1 and the LP copy were linear, and the pair's compression current and second-order term were fitted to the whole circuit's HD2 and HD3, with the term held positive | Each of M1, the LP copy, M2 and the BP copy follows its own drain law, fitted to a DC sweep of the open loop and stretched to its slope at f0. LP THD now agrees within 0.6 dB and BP THD within 0.8 dB at every corner |
+| The first drain law, a square law with velocity saturation, fitted M1's sweep to 0.5% only, with its curvature at the operating point half the circuit's | M1 (L = 0.15 um at 0.91 V of gate) is far into velocity saturation, and its cascode leaves it only a little room as its current grows, so its current rises nearly linearly | The law's power is a fitted parameter (1.38 for M1 at tt, near 2 for M2). Each device then fits to under 0.1% at tt, and M1's second- and third-order terms lie within 6% and 3% of the sweep's |
+| With static laws the model's BP THD at f0 was 3.4 dB under the circuit's (-47.8 against -44.4 dBc at 5 uA, tt), while node B's own second harmonic agreed within 0.1 dB | With B driven by a pure sine in the open loop, BP's second harmonic is -36.9 dBc at 10 MHz and -35.0 dBc at f0: the BP cascode's pole (277 ps) slows as its current falls, which adds a second harmonic in quadrature | The BP copy's pole goes as its current to a power that the bench reads from that sine run (0.51 at tt, a nearly square-law cascode). BP THD then agrees within 0.5 dB at tt |
+| The model's BP gain at f0 read 0.36 dB under the circuit's at tt | The output knee, tanh(V / voutsat) with voutsat read from the BP pin's sweep (0.46 V), took 2.6% off BP's current at its own pin level, although the drain law already gives the circuit's current there | The knee and the output conductance are taken relative to each pin's operating level. The gain error is 0.15 dB |
+| The model's phase excess of the BP copy read 7% short | The copy's lag was counted from its phase at 10 MHz, where the same pole already lags by 0.65 degrees | The time constant is solved with the lag at the lowest frequency included |
+| The model woke in 192 ns against the circuit's 315 and 399 ns at tt and slow | One lag matched at 10% of BP's quiescent current, with no start delay, while the reference takes 77 ns (tt) to 100 ns (slow) to start | The enable waits for the reference's start, read from the circuit's own EN step, and then follows one lag fitted to the circuit's wake-up in the same run |
+| The model's IM2 product at the difference frequency (10 MHz) misses the circuit's by 4.7 dB at tt (-64.0 against -68.7 dBc at 5 uA per tone) and 2.4 dB at slow (-65.2 against -62.8), while the sum product and the third-order products agree within 1.5 dB (`make model-records`) | Not found. At 10 MHz the loop holds B and A, and the product at BP is the small difference of the copy's own curvature and what the loop feeds back, so a small error in either shows large | Open; the record gives both products, model and extracted, and the datasheet states the gap |
 
 ## Schematics
 
