@@ -93,8 +93,9 @@ echo "probe vc2_low $&vc2_low"
 let vc2_weak = v(xweak.vc2)
 echo "probe vc2_weak $&vc2_weak"
 
-* EN at which the inverters hand the reference its enable, as a share of VDD
-dc vtrip 0 $supply 2m
+* EN at which the inverters hand the reference its enable, as a share of VDD.
+* Steps of 10 mV, because each point solves all four copies; the crossing is interpolated.
+dc vtrip 0 $supply 10m
 meas dc trip when v(xtrip.eni)=$half cross=1
 let trip_share = trip / $supply
 echo "probe trip_share $&trip_share"

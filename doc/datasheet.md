@@ -98,7 +98,7 @@ over -40, 27 and 85 C at each corner where the row says so.
 | Model BP, LP phase at f0 against the circuit | | | 0.49, 0.50 | 0.58, 0.52 | degrees | model |
 | Model BP, LP magnitude, f0/10 to 3 f0 | largest error | | 0.30, 0.54 | 0.45, 0.77 | dB | model |
 | Model BP THD at f0 against the circuit | 5 and 20 uA peak | | 0.45 | 0.77 | dB | model |
-| Model LP THD at f0/8 against the circuit | 5 and 20 uA peak | | 0.26 | 0.62 | dB | model |
+| Model LP THD at f0/8 against the circuit | 5 and 20 uA peak | | 0.26 | 0.63 | dB | model |
 | Model reference start delay | from EN's edge | 63 | 77 | 100 | ns | model |
 | Model enable lag, fitted to the wake-up | | 93 | 112 | 152 | ns | model |
 
