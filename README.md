@@ -51,7 +51,7 @@ the corner of the worst value.
 | Start-up branch current after the ramp | at most 1% | 0.00004% | fast |
 | Supply ripple at f0 as input current (project row) | at most 0.3 uA/mV | 0.206 uA/mV | fast |
 | Bias lines with EN from a 1.62 V or a 0.7 VDD buffer (project row) | at most 2 mV of change | 0 mV | |
-| EN level that enables, over VDD (project row) | 0.35 to 0.65 | 0.456 to 0.463 | slow |
+| EN level that enables, over VDD (project row) | 0.35 to 0.65 | 0.454 to 0.463 | slow |
 | f0 sigma over mean, 30 samples (stretch) | at most 2% | 0.98% | tt |
 | f0 spread across corners (stretch) | within 10% | 17.3%, missed | |
 | Model f0 against the transistors | at most 5% | 0.46% | slow |
@@ -190,8 +190,7 @@ the pending list, `signoff/pending`, which also names every part of the specific
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 16 min 31 s, with a `make rc` run
-sharing the cores for part of it.
+full run, on a clean clone with an empty HOME on 8 cores, took 14 min 45 s.
 
 ## Repository
 

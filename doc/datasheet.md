@@ -54,7 +54,7 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 | EN low | | 0 | 0.3 VDD | V |
 | EN edge | | from a `sky130_fd_sc_hd__buf_2` | | |
 
-EN drives two inverters on VDD inside the bias mirror, whose first trips at 0.456 to 0.463 VDD at
+EN drives two inverters on VDD inside the bias mirror, whose first trips at 0.454 to 0.463 VDD at
 the three corners (`enable` bench of the sign-off run). A high from a buffer on 1.62 V or on 0.7 VDD leaves every bias line
 where EN at VDD puts it (row `enable_level`, 0 mV).
 
@@ -86,7 +86,7 @@ over -40, 27 and 85 C at each corner where the row says so.
 | Power-down current, with the mixer source | fast | | 0.067 | | uA | extracted |
 | Supply ripple at f0, as input current | | 0.162 | 0.183 | 0.206 | uA/mV | extracted |
 | Reference current after a 10 us ramp | | 7.01 | 9.97 | 14.0 | uA | extracted |
-| EN trip point, over VDD | | 0.456 | 0.463 | 0.463 | | extracted |
+| EN trip point, over VDD | | 0.454 | 0.463 | 0.463 | | extracted |
 | IN quiescent level | | 0.258 | 0.356 | 0.466 | V | extracted |
 | BP quiescent current | | 104 | 153 | 220 | uA | extracted |
 | LP quiescent current | | 100 | 147 | 211 | uA | extracted |
@@ -98,7 +98,7 @@ over -40, 27 and 85 C at each corner where the row says so.
 | Model BP, LP phase at f0 against the circuit | | | 0.49, 0.50 | 0.58, 0.52 | degrees | model |
 | Model BP, LP magnitude, f0/10 to 3 f0 | largest error | | 0.30, 0.54 | 0.45, 0.77 | dB | model |
 | Model BP THD at f0 against the circuit | 5 and 20 uA peak | | 0.45 | 0.77 | dB | model |
-| Model LP THD at f0/8 against the circuit | 5 and 20 uA peak | | 0.26 | 0.63 | dB | model |
+| Model LP THD at f0/8 against the circuit | 5 and 20 uA peak | | 0.26 | 0.62 | dB | model |
 | Model reference start delay | from EN's edge | 63 | 77 | 100 | ns | model |
 | Model enable lag, fitted to the wake-up | | 93 | 112 | 152 | ns | model |
 
