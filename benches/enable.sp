@@ -44,6 +44,10 @@ xloadweakbp BPWEAK BPWEAK VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 xloadweaklp LPWEAK LPWEAK VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+xloadtripbp BPTRIP BPTRIP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+xloadtriplp LPTRIP LPTRIP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1

@@ -463,15 +463,15 @@ def outputs(sizes):
     return sheet
 
 
-def inverter(sheet, column, net_in, net_out, names, levels):
+def inverter(sheet, column, net_in, net_out, names, reasons, levels):
     """A pfet over an nfet in one column from VDD to VSS, the input on a wire left of both gates."""
     top, line, bottom = levels
     upper = sheet.single(fixed(MIRROR[names[0]], names[0], pfet(net_out, net_in, "VDD"),
-                               "EN inverter"), column - 20, 80)
+                               reasons[0]), column - 20, 80)
     sheet.wire("VDD", (column, top), upper["S"])
     sheet.wire(net_out, upper["D"], (column, line))
     lower = sheet.single(fixed(MIRROR[names[1]], names[1], nfet(net_out, net_in, "VSS"),
-                               "EN inverter"), column - 20, 260)
+                               reasons[1]), column - 20, 260)
     sheet.wire(net_out, (column, line), lower["D"])
     sheet.wire("VSS", lower["S"], (column, bottom))
     sheet.wire(net_in, upper["G"], (column - 60, 80), (column - 60, 260), lower["G"])
@@ -487,8 +487,10 @@ def bias_mirror(sizes):
     # a high from a buffer on a lower supply serves, and the second gives the reference and the
     # VPB park a gate that swings to VDD.
     column, second = 200, 460
-    inverter(sheet, column, "EN", "ENB", ("MENP", "MENN"), (top, line, bottom))
-    inverter(sheet, second, "ENB", "ENI", ("MENIP", "MENIN"), (top, line, bottom))
+    inverter(sheet, column, "EN", "ENB", ("MENP", "MENN"),
+             ("equal W, trips 0.46 VDD", "equal W, trips 0.46 VDD"), (top, line, bottom))
+    inverter(sheet, second, "ENB", "ENI", ("MENIP", "MENIN"),
+             ("ENI's rise to VDD", "half W, ENI's fall"), (top, line, bottom))
     sheet.wire("EN", (left, line), (column - 60, line))
     sheet.wire("ENB", (column, line), (second - 60, line))
     sheet.wire("ENB", (second - 60, line), (second - 60, 470), (second + 80, 470))

@@ -201,7 +201,10 @@ figures below come from `make model-records`, which runs the bench at tt, slow a
 
 The wake-up in this table comes from the model bench's own EN step, whose settled amplitude is
 taken from the run's last cycles; the `wake` bench compares against a copy enabled throughout and
-reads 334 ns at slow. Because the lag is fitted, the wake-up row shows only that the fit lands.
+reads 334 ns at slow. Because the lag is fitted, the wake-up row shows only that the fit lands. The shapes differ: in the
+circuit BP draws nothing until about 180 ns after EN (tt), while the lines charge, and then
+overshoots to about 250 uA before settling at 153 uA, whereas the model starts 77 ns after EN and
+rises without overshoot (the bench's own waveforms at tt, read in a scratch run of the bench).
 The model's THD is not fitted: the drain laws come from DC sweeps, and the circuit's THD is a
 comparison. The model holds two nodes, so it is good around the band only, and above about 3 f0
 the circuit's BP falls faster than the model's.

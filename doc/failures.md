@@ -23,7 +23,7 @@ keep, unless an entry says otherwise. The Benches section's figures come from `s
 | Wake-up of 455 ns at ss with high R and C, 1.62 V and 85 C (`signoff sim crossings/crossings.toml wake`, the bias leaves on their schematics), against 400 ns in the documents | The VC2 line's 5 uA charged seven decoupling units and the M2C and BP cascode gates, about 1.3 pF, to 1.38 V, and its 120 kohm line resistor then set a 150 ns tail. VC2 came within 10 mV of its level 970 ns after EN | The VC2 line carries 10 uA with its replica twice as wide, its resistor half as long and three decoupling units. The same bench gives 326 ns there, and VC2 settles in 545 ns. Widening the line sources for their room (below) added 2 to 20 ns, the most at 16 times the old width per current |
 | MSC2 130 mV and MSG2 65 mV under their VDSsat at ss with low R and C, 1.62 V and 85 C, and MSC2 40 mV under at ss with high R there (`stack` bench with the sources' own probes) | VC2 sits one M2C VGS above X2, 1.49 V there at its design current, and the pfet sources at 1.25 uA/um and L = 2 um had 0.27 V of VDSsat when hot | The VBP diode and every source 4, 8 and 16 times as wide per current at L = 1 or 2 um left MSC2 at -32, -10 and +10 mV. At L = 0.7 um and a twelfth of the old current per square (VDSsat 0.12 V) it stood at -2 mV with the old line resistors. The sizing code then holds each line 0.135 V below VDD at that crossing while it places the resistors, which gives MSC2 28 mV and MSG2 88 mV there, with every stack row held (M2 44.5 mV, the least). A headroom of 0.145 V gave the sources 39 mV but M2 39.9 mV, under its 40 mV row |
 | EN from a 1.62 V buffer with VDD at 1.98 V left the reference 10% low and VC2 153 mV low, and EN from a buffer on 0.7 VDD left VC2 970 mV low (`enable` bench at fast with EN on the old gates) | The reference's parking pfets and the VPB park took EN straight on their gates, so a high under VDD left them partly on | Two inverters on VDD in the bias mirror, the second driving the reference's EN pin and the VPB park. The `enable` bench gives 0 mV of change in every line at tt, slow and fast |
-| The first EN inverter, a 2 um nfet against a 0.42/1 um pfet, tripped at 0.30 to 0.38 VDD over tt, ss, ff, sf and fs at -40 to 85 C (a DC sweep of the two inverters alone), so a low at 0.3 VDD could enable the filter at ff and 85 C | The inverter was skewed for highs from lower supplies, which a trip point near VDD/2 serves as well | Both devices 1/0.15 um, which trip at 0.39 to 0.56 VDD in the same sweep and at 0.456 to 0.463 VDD in the `enable` bench (row `enable_threshold`, 0.35 to 0.65) |
+| The first EN inverter, a 2 um nfet against a 0.42/1 um pfet, tripped at 0.30 to 0.38 VDD over tt, ss, ff, sf and fs at -40 to 85 C (a DC sweep of the two inverters alone), so a low at 0.3 VDD could enable the filter at ff and 85 C | The inverter was skewed for highs from lower supplies, which a trip point near VDD/2 serves as well | Both devices 1/0.15 um, which trip at 0.39 to 0.56 VDD in the same sweep and at 0.454 to 0.463 VDD in the `enable` bench (row `enable_threshold`, 0.35 to 0.65) |
 
 ## Sizing code
 
@@ -93,6 +93,7 @@ simulations of the sizes that it returned.
 | The BP copy read 1.7% above its reference unit at slow, with every terminal at the same voltage | The reference unit's W and L were given as parameters, and under HSPICE compatibility such an instance came out with a threshold 0.9 mV higher than the same device with literal sizes | The sizing code writes the reference unit with literal sizes in the schematic's own form (`build/sizing/levels.spice`), which gives 1.006 to 1.008 at the three corners |
 | Every bench that guards on the reference current would have failed once the reference was drawn | The benches read MREF's drain current by its schematic instance name, and the extracted netlist numbers its devices | Each bench reads the reference current from a copy of MREF outside the block, its gate on VBN through a unity voltage buffer, so that nothing loads VBN |
 | The `model` bench failed its Verilog-A runs ("timestep too small") after that change | The copy of MREF went into the loads shared by every deck, so the model's decks held a buffer on a node, xdut.vbn, that nothing drove | The copy is added only to the decks that hold the circuit |
+| The whole CI run took 35 min, over its 30 min aim, 26 min of it in the `enable` bench at fast (clean-clone `.ci/run`) | The bench's DC sweep of EN for the trip point took 2 mV steps, each solving all four whole copies of the filter | Steps of 10 mV, with the crossing interpolated. The trip point is unchanged to 0.001 VDD at fast, the bench takes under 5 min and the CI run 14 min 45 s |
 
 ## Layout
 
