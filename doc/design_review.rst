@@ -10,8 +10,9 @@ at the corners and crossings, waveforms, and AC runs from the supply and for noi
 schematic), and rows 24 to 28 from an independent reading of the plan revised after it. Rows 29
 to 31 come from a review of the drawn circuit, whose core and outputs were extracted again with
 resistance, rows 32 to 34 from a review of the reference and the bias mirror at the hot
-crossings before they were drawn, and rows 35 to 39 from runs of the Verilog-A model against the
-extracted circuit in cases that its bench never fitted. No limit was eased.
+crossings before they were drawn, rows 35 to 39 from runs of the Verilog-A model against the
+extracted circuit in cases that its bench never fitted, and row 40 from a run of the power-down
+case with EN held low above 0 V. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +298,9 @@ extracted circuit in cases that its bench never fitted. No limit was eased.
      - weakens a record
      - The record gives both IM2 products and both IM3 products, and LP's THD against amplitude.
      - ``make model-records``, ``doc/twotone.csv``
+   * - 40
+     - EN low was said to stop every branch, but at 0.3 VDD the first EN inverter conducts at
+       fast and power-down fails.
+     - a wrong datasheet condition
+     - Power-down is given with EN at 0 V, as ``pd`` drives it.
+     - ``pd`` at fast

@@ -4,7 +4,7 @@ viobiq is a current-mode band-pass (BP) and low-pass (LP) biquad for the IF stri
 radio receiver, on SKY130. It is centred at 150 MHz, and its only filter capacitors are transistor
 gate capacitances. A beta-multiplier reference on `res_high_po` sets every transconductance as a
 multiple of 1/R, so the centre frequency follows a kit resistor instead of the devices' mobility
-and threshold. The enable pin (EN) is the only control. With EN low every gate line is parked at a
+and threshold. The enable pin (EN) is the only control. With EN at 0 V every gate line is parked at a
 rail and no branch conducts, and after EN rises the filter settles in well under a microsecond.
 
 ```
@@ -45,7 +45,7 @@ the corner of the worst value.
 | Response from 5 f0 to 20 f0 against the peak | at most -6 dB | -17.3 dB | fast |
 | Wake-up to within 1 dB | at most 1000 ns | 334 ns | slow |
 | Supply power, loads included | at most 800 uW | 737 uW | tt |
-| Power-down current with the mixer source | at most 1 uA | 0.067 uA | fast |
+| Power-down current with the mixer source, EN at 0 V | at most 1 uA | 0.067 uA | fast |
 | THD at BP, 5 uA peak at f0, extracted | at most -35 dBc | -40.1 dBc | slow |
 | Reference current after a 10 us supply ramp | at least 1 uA | 7.01 uA | slow |
 | Start-up branch current after the ramp | at most 1% | 0.00004% | fast |

@@ -36,7 +36,7 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, the reference of every node capacitor |
-| EN | input | enable, CMOS level on any supply from 0.7 VDD up; low parks every gate line and stops every branch |
+| EN | input | enable, CMOS level on any supply from 0.7 VDD up; low (0 V) parks every gate line and stops every branch |
 | IN | input | signal current from the mixer, at IN's own quiescent level |
 | BP | output | band-pass current, sunk from a diode load to VDD |
 | LP | output | low-pass current, sunk from a diode load to VDD |
@@ -56,7 +56,9 @@ five times as wide, and the LP output a copy of M1 at 0.75 times its width, each
 
 EN drives two inverters on VDD inside the bias mirror, whose first trips at 0.454 to 0.463 VDD at
 the three corners (`enable` bench of the sign-off run). A high from a buffer on 1.62 V or on 0.7 VDD leaves every bias line
-where EN at VDD puts it (row `enable_level`, 0 mV).
+where EN at VDD puts it (row `enable_level`, 0 mV). A low up to 0.3 VDD disables the filter, but
+the power-down current is given with EN at 0 V. A low held above 0 V lets the first EN inverter
+conduct, and at 0.3 VDD the power-down row fails at the fast corner.
 
 ## Electrical characteristics
 
@@ -83,7 +85,7 @@ over -40, 27 and 85 C at each corner where the row says so.
 | Wake-up to within 1 dB | 2 uA peak at f0 | 203 | 242 | 334 | ns | extracted |
 | Wake-up to within 1 dB | every crossing, `make crossings` | 180 | | 340 | ns | extracted |
 | Supply power, loads included | tt, no signal | | 737 | | uW | extracted |
-| Power-down current, with the mixer source | fast | | 0.067 | | uA | extracted |
+| Power-down current, with the mixer source | fast, EN at 0 V | | 0.067 | | uA | extracted |
 | Supply ripple at f0, as input current | | 0.162 | 0.183 | 0.206 | uA/mV | extracted |
 | Reference current after a 10 us ramp | | 7.01 | 9.97 | 14.0 | uA | extracted |
 | EN trip point, over VDD | | 0.454 | 0.463 | 0.463 | | extracted |
@@ -211,23 +213,27 @@ the circuit's BP falls faster than the model's.
 
 ## Application notes
 
-**Mixer interface.** IN sits at its own quiescent level, 0.25 V at slow to 0.45 V at fast. The
+The figures in these notes are the electrical table's, from the sign-off run, and those at the
+crossings come from `make crossings`.
+
+**Mixer interface.** IN sits at its own quiescent level, 0.258 V at slow to 0.466 V at fast. The
 mixer's source must return to that level so that no DC flows in its 20 kohm, because a DC current
 into IN moves every current of the loop. With EN low, IN should be left at the mixer's level,
 not tied to a rail.
 
-**Load mirror.** BP and LP sink their quiescent current plus the signal, 105 to 219 uA each.
+**Load mirror.** BP sinks 104 to 220 uA and LP 100 to 211 uA of quiescent current, plus the signal.
 The next stage's input mirror must be a diode from VDD that leaves the cascoded output room at
 1.62 V. A `pfet_01v8_lvt` diode of W = 20 um and L = 0.5 um does; a plain `pfet_01v8` needs about
 1.2 V and does not.
 
 **Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP
-as 0.14 to 0.18 uA of input current, and the earlier circuit's supply record reached 0.36 uA at
+as 0.162 to 0.206 uA of input current, and the earlier circuit's supply record reached 0.36 uA at
 the band's upper edge, so VDD should be clean to about 1 mV in the band for a 5 uA signal.
 
 **Enable timing.** EN may be driven by a standard cell. The filter is settled within 1 dB
-256 ns (fast) to 405 ns (slow) after EN rises, and with EN low it draws 14 nA at fast. The
-receiver's duty cycle should allow 450 ns after EN before the first sample is used.
+203 ns (fast) to 334 ns (slow) after EN rises, and within 340 ns at every crossing. With EN at
+0 V it draws 0.067 uA at fast, the mixer source's current included. The receiver's duty cycle
+should allow 450 ns after EN before the first sample is used.
 
 ## Open and missed rows
 
