@@ -190,7 +190,7 @@ the pending list, `signoff/pending`, which also names every part of the specific
 
 To call `signoff` by hand, put `build/venv/bin` first on `PATH`, because the benches' measurement
 scripts run as `python3`. `.ci/run` installs the system packages and runs `make test`. Its last
-full run, on a clean clone with an empty HOME on 8 cores, took 15 min 34 s.
+full run, on a clean clone with an empty HOME on 8 cores, took 17 min 14 s.
 
 ## Repository
 
