@@ -4,8 +4,9 @@ viobiq is a current-mode band-pass (BP) and low-pass (LP) biquad for the IF stri
 radio receiver, on SKY130. It is centred at 150 MHz, and its only filter capacitors are transistor
 gate capacitances. A beta-multiplier reference on `res_high_po` sets every transconductance as a
 multiple of 1/R, so the centre frequency follows a kit resistor instead of the devices' mobility
-and threshold. The enable pin (EN) is the only control. With EN at 0 V every gate line is parked at a
-rail and no branch conducts, and after EN rises the filter settles in well under a microsecond.
+and threshold. The enable pin (EN) is the only control. With EN at 0 V every gate line is parked
+at a rail and no branch conducts, and after EN rises the filter settles in well under a
+microsecond.
 
 ```
          +-----------+  VBN,VBP  +-------------+  VPB,VG2,VC1,VC2  +--------+  IN,NA  +---------+

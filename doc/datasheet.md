@@ -213,22 +213,23 @@ the circuit's BP falls faster than the model's.
 
 ## Application notes
 
-The figures in these notes are the electrical table's, from the sign-off run, and those at the
-crossings come from `make crossings`.
+Unless a note names another run, its figures are the electrical table's from the sign-off run,
+and those at the crossings come from `make crossings`.
 
 **Mixer interface.** IN sits at its own quiescent level, 0.258 V at slow to 0.466 V at fast. The
 mixer's source must return to that level so that no DC flows in its 20 kohm, because a DC current
 into IN moves every current of the loop. With EN low, IN should be left at the mixer's level,
 not tied to a rail.
 
-**Load mirror.** BP sinks 104 to 220 uA and LP 100 to 211 uA of quiescent current, plus the signal.
-The next stage's input mirror must be a diode from VDD that leaves the cascoded output room at
-1.62 V. A `pfet_01v8_lvt` diode of W = 20 um and L = 0.5 um does; a plain `pfet_01v8` needs about
-1.2 V and does not.
+**Load mirror.** BP sinks 104 to 220 uA and LP 100 to 211 uA of quiescent current, plus the
+signal. The next stage's input mirror must be a diode from VDD that leaves the cascoded output
+room at 1.62 V. A `pfet_01v8_lvt` diode of W = 20 um and L = 0.5 um does; a plain `pfet_01v8`
+needs about 1.2 V and does not.
 
-**Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP
-as 0.162 to 0.206 uA of input current, and the earlier circuit's supply record reached 0.36 uA at
-the band's upper edge, so VDD should be clean to about 1 mV in the band for a 5 uA signal.
+**Supply ripple.** Every node capacitor returns to VSS. 1 mV of VDD ripple at f0 comes out of BP as
+0.162 to 0.206 uA of input current, and the earlier circuit's supply record (`make psrr`) reached
+0.36 uA at the band's upper edge, so VDD should be clean to about 1 mV in the band for a 5 uA
+signal.
 
 **Enable timing.** EN may be driven by a standard cell. The filter is settled within 1 dB
 203 ns (fast) to 334 ns (slow) after EN rises, and within 340 ns at every crossing. With EN at
